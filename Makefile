@@ -1,0 +1,55 @@
+#-------------------------------------------------------------------------------
+# Makefile  BAULK simulation, checks and sign-off
+#-------------------------------------------------------------------------------
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+CONFIG   := signoff/baulk.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS     ?= $(shell nproc)
+
+.PHONY: typ corners lengths plot write-margin devices stim unit test clean
+
+# whole macro, checkerboard and inverse, typical corner
+typ:
+	$(SIGNOFF) sim $(CONFIG) macro_pattern --corner tt -j 1
+
+# every corner of the pattern rows, with the fixed-seed mismatch run of the critical column
+corners:
+	$(SIGNOFF) sim $(CONFIG) macro_pattern column_pattern -j $(JOBS) --out build/corners
+
+# one column at 8, 16, 32 and 64 cells per LBL, every corner
+lengths:
+	$(SIGNOFF) sim $(CONFIG) lengths -j $(JOBS) --out build/lengths
+
+# doc/lengths.png from the ss run of make lengths
+plot:
+	$(PYTHON) doc/plot_lengths.py --data build/lengths/spec/lengths/ss/lengths.dat \
+	  --title "lengths bench, corner ss (1.08 V, -20 C), schematic" --out doc/lengths.png
+
+# write trip of the bitcell and write driver at 0.95 V, every corner and both temperature ends
+write-margin:
+	$(SIGNOFF) sim benches/design.toml write_margin -j $(JOBS) --corner tt,ss,ff,sf,fs --at vdd=0.95 --at temp=-20,85 --out build/write_margin/temps
+	$(SIGNOFF) sim benches/design.toml write_margin -j $(JOBS) --corner sf --at vdd=0.95 --samples 10 --out build/write_margin/sf_samples
+
+# off-current and read-stack current of sg13_lv devices
+devices:
+	$(SIGNOFF) sim benches/design.toml device --corner ff --out build/devices/ff
+	$(SIGNOFF) sim benches/design.toml device --corner ss --out build/devices/ss
+	$(SIGNOFF) sim benches/design.toml device --corner ss --at vdd=0.95 --out build/devices/ss_095
+	$(SIGNOFF) sim benches/design.toml device_mismatch --corner ss --samples 40 -j $(JOBS) --out build/devices/mismatch
+
+# generated stimulus and expectation files
+stim:
+	$(PYTHON) benches/patterns.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

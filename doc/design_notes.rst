@@ -1,0 +1,354 @@
+..
+   design_notes.rst  sizing figures, measured budgets and design failures
+
+BAULK design notes
+==================
+
+Every figure in these notes comes from a schematic simulation with the kit's
+models, junction areas on every device and estimated wire capacitance. Each
+one names its bench and corner. Bench names refer to ``signoff sim
+signoff/baulk.toml BENCH`` or, for block benches, ``signoff sim
+benches/design.toml BENCH``. Corners are those of ``signoff/baulk.limits.toml``
+(tt 1.2 V 27 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -20 C, fs 1.32 V
+85 C) unless a supply or temperature is given.
+
+1 Device figures
+----------------
+
+The sizes are set from the device bench (``make devices``), not from the
+process specification's estimates. Each device has junction areas of W x
+0.34 um.
+
+1.1 Off-current
+~~~~~~~~~~~~~~~
+
+The NMOS leaks least at the minimum length, because the halo implants raise
+the threshold of short devices. At 0.13 um a 0.15 um and a 0.30 um NMOS both
+leak 0.53 nA, so the wider device costs no standby current. The PMOS leaks
+less as it gets longer. The table below gives the off-current in nA per device
+(device, ff, schematic).
+
+========== ======== ======== ======== ======== ========
+Device     L 0.13   L 0.18   L 0.25   L 0.35   L 0.50
+========== ======== ======== ======== ======== ========
+NMOS 0.15  0.53     1.19     2.56     4.21     5.54
+NMOS 0.30  0.53     1.34     2.82     4.42     5.55
+NMOS 1.20  2.33     5.27     9.69     13.63    15.74
+PMOS 0.15  0.71     0.50     0.31     0.19     0.12
+PMOS 0.30  1.60     0.59     0.33     0.22     0.15
+PMOS 1.20  4.93     1.47     0.79     0.53     0.38
+========== ======== ======== ======== ======== ========
+
+1.2 Read stack current
+~~~~~~~~~~~~~~~~~~~~~~
+
+The read stack is an access NMOS over a data NMOS of the same size, with both
+gates and the drain at VDD. Its current is not monotonic in width at 0.13 um,
+because below about 0.20 um the narrow-width effect lowers the threshold
+again. The bitcell uses 0.30/0.13 um for both devices. The table below gives
+the stack current in uA (device, schematic).
+
+========== ========= ============ =================
+W (um)     tt        ss 1.08 V    ss 0.95 V
+========== ========= ============ =================
+0.15       48.0      26.9         15.5
+0.235      50.7      27.3         15.0
+0.30       60.9      33.1         18.1
+0.50       100.4     55.8         31.0
+========== ========= ============ =================
+
+Under local mismatch the 0.30/0.13 um stack has a relative sigma of 5.7% at
+ss, 1.08 V and 7.7% at ss, 0.95 V (device_mismatch, ss, 40 samples of 20
+stacks, schematic). A 3-sigma weak cell therefore carries 27.3 uA at 1.08 V,
+0.83 of nominal. A 0.235/0.13 um stack carries exactly that at nominal, and
+the lengths bench uses it for the weak selected cell.
+
+2 Block sizing
+--------------
+
+2.1 Keeper and enable
+~~~~~~~~~~~~~~~~~~~~~
+
+The keeper MK is a 0.15/0.70 um PMOS. The keeper bench drives its gate low
+with the LBL at VDD/2. The table below compares it with the selected cell at
+the same LBL voltage and with 63 unselected cells storing 1 (keeper,
+schematic).
+
+======== ============ =========== ============= ================
+Corner   Keeper (uA)  Cell (uA)   Keeper share  63-cell leakage
+======== ============ =========== ============= ================
+ss       5.33         29.95       17.8%         2.7 pA
+tt       7.30         54.55       13.4%         0.36 nA
+ff       8.80         77.36       11.4%         33.3 nA
+======== ============ =========== ============= ================
+
+The keeper is 18% of the nominal slow cell current, inside the 12% to 25%
+target, and 265 times the 63-cell leakage at ff.
+
+KEN rises when a three-high replica stack, on a load of 64 access devices
+and 17.3 fF of wire, pulls its bitline below a low-threshold detector. The
+enable therefore covers the decoder and about twice a nominal 64-cell fall.
+The lengths bench measures t_en (PCHB rise to KEN rise), t_dec (PCHB rise to
+the far-end RWL at VDD/2) and t_drop (RWL at VDD/2 to a 64-cell LBL read by
+the 3-sigma weak cell reaching 0.4 VDD, which lies below VDD - abs(Vtp) - 0.1 V
+at every corner). The target is t_en at least 1.3 (t_dec + t_drop). The table
+below gives the figures (lengths, schematic).
+
+============== ========= ========== =========== ==============
+Corner         t_en (ns) t_dec (ns) t_drop (ns) t_en / sum
+============== ========= ========== =========== ==============
+tt             1.91      0.62       0.62        1.53
+ss             3.16      0.98       1.04        1.56
+ff             1.41      0.45       0.47        1.54
+sf             2.50      0.79       0.91        1.47
+fs             1.65      0.53       0.51        1.58
+tt, 0.95 V     3.54      1.11       1.15        1.57
+ss, 0.95 V     5.08      1.49       1.67        1.61
+sf, 0.95 V     3.78      1.15       1.40        1.48
+tt, 0.8 V      6.45      1.91       2.13        1.60
+ss, 0.8 V      11.56     3.08       3.88        1.66
+sf, 0.8 V      7.68      2.14       2.96        1.50
+ff, 1.08 V     1.99      0.64       0.66        1.53
+fs, 1.08 V     2.48      0.79       0.74        1.62
+============== ========= ========== =========== ==============
+
+The plan's estimate of 2.7 ns for t_en at sf came from an estimated 2.1 ns
+for t_dec + t_drop. The measured sum is 1.70 ns, so 2.50 ns meets the 1.3
+ratio. The rows at the five corners come from the sign-off run, the others
+from ``signoff sim`` at the supply given.
+
+2.2 Write cell and driver
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell pull-up is 0.15/0.50 um, the pull-down 0.15/0.13 um and the pass gate
+0.30/0.13 um. The write driver pulls one bitline low through two stacked
+1.00/0.13 um NMOS, while a cross-coupled pair of 0.50/0.18 um PMOS under a
+1.00/0.18 um WCLK header pulls the other high.
+
+The write-margin bench writes 0 over 1 and 1 over 0 at 0.95 V, with 15 more
+cells and 4.3 fF of wire on each write bitline. The pull-up ratio is the
+current of the cell pull-up over that of the pass gate with Q at the trip
+point of the other inverter. The driver ratio is the current of the
+cross-coupled PMOS over that of the NMOS stack with the bitline at VDD/2.
+Every corner wrote both values at both temperature ends. The table below gives
+the slower write and the two ratios at -20 C (write_margin, at vdd 0.95,
+schematic).
+
+======== ============ ============== =============
+Corner   Write (ns)   Pull-up ratio  Driver ratio
+======== ============ ============== =============
+tt       0.324        0.133          0.254
+ss       0.415        0.142          0.261
+ff       0.253        0.126          0.252
+sf       0.364        0.169          0.327
+fs       0.295        0.105          0.199
+======== ============ ============== =============
+
+At sf, 0.95 V, -20 C with 10 mismatch samples the pull-up ratio is 0.163
+with a sigma of 0.016, so 0.21 at 3 sigma against the target of 0.5
+(write_margin, sf, 10 samples, schematic).
+
+2.3 Decoder
+~~~~~~~~~~~
+
+The decoder bench loads WL0 and WL15 with 16 cells on both wordline pins (32
+pass gates and 16 access gates) and 7.2 fF of wire. The table below gives the
+delay from EN to the far end of WL15 and the decoder's own standby current
+after 4 us (decoder, schematic).
+
+============ ========== ========== =============
+Corner       Rise (ns)  Fall (ns)  Standby (nA)
+============ ========== ========== =============
+tt           0.367      0.317      2.7
+ss           0.567      0.498      0.51
+ff           0.268      0.225      49.9
+sf           0.466      0.392      1.4
+ss, 0.95 V   0.867      0.750      0.34
+============ ========== ========== =============
+
+3 Standby current
+-----------------
+
+The standby bench holds three copies of the whole macro with all ones, all
+zeros and the checkerboard, each on its own supply, with the clock stopped
+low and every input tied low from a separate driver supply. Cell data and the
+released write bitlines start from the generated ``.ic`` values. One copy of
+each leaf block sits on its own supply in its standby state, and a block's
+share is that copy's current times the number of copies in the macro. Every
+current is the mean of the last 100 ns of a 6 us transient, because the
+``.ic`` clamps carry part of the operating-point current.
+
+The table below gives the macro supply current (standby, schematic). All
+ones is the leakiest state at both corners, and the drift over the last
+100 ns is below 0.015% in every state.
+
+======== =========== ============ ================= ============
+Corner   Ones (uA)   Zeros (uA)   Checkerboard (uA) Shares (uA)
+======== =========== ============ ================= ============
+ff       0.771       0.610        0.715             0.793
+tt       0.0159      0.0132       0.0150            0.0163
+======== =========== ============ ================= ============
+
+The shares at ff are listed below (standby, ff, schematic). A bitcell holding
+1 leaks more than one holding 0 (0.82 nA), because the access device alone
+holds off the precharged LBL.
+
+============== ======= ============ ============
+Block          Copies  Copy (nA)    Share (uA)
+============== ======= ============ ============
+bitcell        256     1.26         0.324
+gbl_latch      16      8.70         0.139
+decoder        2       51.9         0.104
+merge          16      6.03         0.096
+write_driver   16      3.65         0.058
+replica        1       31.6         0.032
+timing         1       21.4         0.021
+lbl_keeper     32      0.58         0.019
+============== ======= ============ ============
+
+The read stacks are footed at VSS inside the column (RVSS tied low), so the
+LBL footer that the plan held in reserve is not used. The single-device NAND2
+pull-ups of the merge and the inverters of the output latch, which are off in
+standby, are the next levers if the figure rises after extraction.
+
+The released write bitlines drift for tens of microseconds at ff (WBL0 of the
+all-ones macro is at 0.90 V after 6 us and 0.78 V after 10 us), but the
+supply current moved by at most 0.35% between 6 us and 10 us in an earlier
+run (standby, ff, schematic).
+
+4 Whole-circuit results
+-----------------------
+
+The figures in this section come from one ``signoff run signoff/baulk.toml``
+of the committed design on the schematic, with the kit's corners and, for
+the column pattern, 8 mismatch samples at each corner.
+
+The whole macro wrote the checkerboard, wrote the inverse while reading the
+next word, and read every word back with no error at every corner
+(macro_pattern, tt, ss, ff, sf, fs). The critical column did the same at
+0.95 V and 10 MHz in all 40 samples (column_pattern, every corner, 0.95 V, 8
+samples) and at 0.8 V at typical (column_pattern, tt, 0.8 V). The table below
+gives the slowest LBL discharge of the column pattern at 0.95 V over the 8
+samples of each corner.
+
+======== ====================== ===================
+Corner   Slowest LBL (ns)       Fastest sample (ns)
+======== ====================== ===================
+tt       0.247                  0.230
+ss       0.353                  0.328
+ff       0.182                  0.171
+sf       0.289                  0.269
+fs       0.217                  0.204
+======== ====================== ===================
+
+Bit 15 reads in 2.96 ns at -20 C and 2.97 ns at 85 C (read_access, ss). The
+read energy is 2.08 pJ for 0xFFFF after 0x0000 and 1.55 pJ after 0xFFFF,
+where DOUT does not switch (energy, tt). The lengths bench meets every row
+at every corner with the figures below (lengths, schematic).
+
+======== ============== ============= ============ ===============
+Corner   Keeper charge  Droop, 64     Droop, 8     64 over 8 delay
+======== ============== ============= ============ ===============
+tt       0.106%         0.92%         4.72%        1.34
+ss       0.124%         0.62%         3.03%        1.40
+ff       0.080%         1.35%         6.46%        1.32
+sf       0.106%         0.77%         3.94%        1.38
+fs       0.105%         1.13%         5.56%        1.32
+======== ============== ============= ============ ===============
+
+The 8-cell LBL droops most because the wordline edge couples through the
+selected access device onto its smaller capacitance. It recovers once KEN
+turns the keeper on.
+
+With the conventional-keeper fault applied, MK conducts from the end of
+precharge, and the keeper charge rises to 6.1% to 7.9% at ss and 6.3% to 8.2%
+at sf, above the 5% limit, while tt stays at 3.9% to 5.0% and ff and fs near
+3% (lengths, faults of the sign-off run, schematic). With the decoder fault
+applied, the whole macro reads 128 wrong bits at typical (macro_pattern, tt,
+faults of the sign-off run).
+
+Note that ngspice reports the operating point of the column pattern as found
+only by its transient fallback. The pattern writes every word before it reads
+it, so the state left by the fallback in the cells and the output latch is
+overwritten before any read is checked.
+
+5 CI time
+---------
+
+One run of each bench was timed before its ``minutes`` was set. The table
+below gives the wall time of one run on one core of an 8-core machine that
+was running other simulations at the same time (schematic).
+
+=============== =========== ========== ================== ========
+Bench           Simulated   Runs in CI Minutes a run       minutes
+=============== =========== ========== ================== ========
+macro_pattern   1.93 us     5          16 to 20           40
+read_access     0.29 us     2          4                  10
+energy          0.25 us     1          4                  10
+standby         6 us        1          6 to 8             20
+lengths         50 ns       5          0.3                10
+column_pattern  4.81 us     41         7 to 9             20
+=============== =========== ========== ================== ========
+
+One whole ``.ci/run`` on a clean clone took 74 minutes on 8 cores, against an
+aim of 30 minutes. The spec check took 56 minutes, most of it the 41
+column-pattern runs, and the two faults took another 17 minutes, of which the
+decoder fault's rerun of the typical macro pattern is most. The column
+pattern already runs with a 2 ns maximum step, which gave the same figures as
+0.5 ns at tt. The next shortening step is to aim the decoder fault at a
+shorter bench. No row, corner or sample is to be dropped for it.
+
+6 Design failures
+-----------------
+
+6.1 Read access at ss far above its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first netlist read bit 15 in 3.44 ns at ss, -20 C, against a budget of
+2.2 ns (read_access, ss, schematic). A probe of the same run showed PCHB
+0.56 ns after CLK, RCLK 0.61 ns later, LAT 0.53 ns after the replica GBL fell
+and DOUT 0.55 ns after LAT. Each of these stages drove a large load through
+a stacked PMOS of 1.0 to 3.0 um. The PCHB, RCLK and LAT drivers and the
+latch's storage inverter and DOUT driver were widened (the stacks kept for
+standby), and the read fell to 2.96 ns at -20 C and 2.97 ns at 85 C
+(read_access, ss, schematic). Standby current rose from 0.739 uA to
+0.771 uA (standby, ff).
+
+6.2 Transient step held at the print step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch smoke bench of one column with the timing and replica blocks (not
+kept) took 84 s for 160 ns with ``.tran 10p 160n``, because ngspice caps its
+internal step at the print step and took 16,000 points (tt, schematic). The
+benches give a print step of 0.5 ns to 2 ns and let the breakpoints of the
+sources place the edges, and the same smoke bench then took 7.5 s. KLU took
+another third off a short run of the read_access deck, where the model
+evaluation then takes 90% of the time.
+
+6.3 Timestep too small at ss and 0.95 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The column pattern at ss, 0.95 V stopped at 11.59 ns with timestep too small
+inside the kit clock buffer, while the write driver flipped the bitlines in
+the first write. It is a solver failure, not a circuit one. The column bench
+runs with ``reltol=1e-4``, and the same run then reads the whole pattern
+without error (column_pattern, ss, at vdd 0.95, schematic).
+
+6.4 Write driver standby current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The write driver drew 4.3 to 5.4 nA in standby at ff, because its PMOS were
+0.13 um long and leak about 5 nA/um there. The input inverter PMOS, the WCLK
+header and the cross-coupled pair were lengthened to 0.18 um, and the driver
+fell to 2.6 to 2.7 nA (device, ff). The driver ratio at sf, 0.95 V, -20 C
+fell from 0.44 to 0.33 with it (write_margin, schematic).
+
+6.5 Decoder standby current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first decoder, with two-device 3 um PMOS stacks at 0.13 um in every final
+driver, drew 99 nA at ff. The 16 final stacks were replaced by one shared
+6 um header that is off while EN is low, and the NOR2 pull-ups were lengthened
+to 0.18 um. The decoder now draws 50 nA at ff (decoder, ff). Its rising delay
+at ss is 0.57 ns against a 0.45 ns estimate, which the access figure above
+already includes.

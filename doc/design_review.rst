@@ -1,0 +1,114 @@
+..
+   design_review.rst  review of the plan, failing cases and their tests
+
+BAULK design review
+===================
+
+1 Review of the plan
+--------------------
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it by hand and
+reported each fault with its failing case. A second review of the plan added
+two cases (A1 and A2). Each row of the table below gives the failing case,
+its severity, the fix now in the design (or the reason for none) and the test
+or run that covers it. A test marked pending is not built yet and is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Standby leakage at ff, 85 C, 1.32 V estimated at 1.9 to 2.3 uA
+       against 1.5 uA, with the periphery far above its estimate.
+     - high
+     - Device bench first. Cell NMOS at the least-leaking length (0.13 um),
+       long cell pull-up, stacked or headed standby-off devices in every
+       driver, pull-down and buffer, write bitlines released in standby.
+     - ``standby`` at ff with each leaf block's share (row
+       standby_leakage).
+   * - R2
+     - A keeper enabled one gate after precharge ends turns on before the
+       64-cell LBL has fallen, so keeper charge reaches about 17% at slow
+       and cold, and a 10-times-leakage keeper hides the conventional
+       keeper fault.
+     - high
+     - KEN comes from a replica read path: replica wordline, a three-high
+       replica stack on a 64-cell load and a low-threshold detector. MK is
+       about 16% of the nominal slow cell current.
+     - ``lengths`` at every corner with a 3-sigma weak cell on 64 cells,
+       printing t_en, t_dec, t_drop and their ratio (row keeper_charge).
+       Planted fault conventional_keeper.
+   * - R3
+     - A short pull-up PMOS and a narrow pass gate fail to write at sf,
+       0.95 V, -20 C.
+     - high
+     - Pull-up 0.15/0.50 um, pass gate 0.30/0.13 um. The write driver's
+       NMOS stack carries about three times its cross-coupled PMOS.
+     - ``make write-margin`` at every corner and both temperature ends,
+       and ``column_pattern`` at 0.95 V with 8 samples (row
+       pattern_low_supply).
+   * - R4
+     - A model that starts at RWL 50% and ignores the wordline edge and the
+       stack-node charge is off by 15% to 20%.
+     - high
+     - The model is to integrate from the start of the RWL edge with the
+       far-end wordline waveform and a current table over RWL and LBL
+       voltage.
+     - Pending: the model and row model_agreement are not built yet.
+   * - R5
+     - A precharge that starts two gates after RCLK falls meets a wordline
+       that is still open.
+     - medium
+     - PCHB falls only once the replica wordline has fallen through a
+       low-threshold detector (WLOFF). PCHB stays low in a cycle without a
+       read.
+     - Every pattern bench and ``read_access`` count a far-end RWL above
+       10% of VDD at the fall of PCHB as an error.
+   * - R6
+     - A latch opened by RCLK onto a precharged GBL drives a runt on DOUT in
+       a read of 1 after 1.
+     - medium
+     - LAT rises when the GBL of a replica column (cell always 1, 12-cell
+       load, NAND, GBL) falls.
+     - ``read_access`` in all four sequences, and every pattern bench,
+       count a second DOUT crossing in one read as an error. ``energy``
+       takes both orders.
+   * - R7
+     - After a last write of 0 a held write bitline leaves 240 cells
+       leaking through both pass gates, and a short transient reads a
+       drifting current.
+     - medium
+     - The write driver releases both write bitlines while WCLK is low.
+     - ``standby`` in three data states, with the drift of the last 100 ns
+       printed beside each figure.
+   * - R8
+     - The plan counted about half of the CI time.
+     - medium
+     - Both ports work in every cycle, and each bench's time limit comes
+       from a timed run.
+     - Run times in section 6 of ``doc/design_notes.rst``.
+   * - A1
+     - A decoder that ignores an address bit passes a pattern that writes
+       word k and reads word k-1, because words k and k+8 hold equal data.
+     - high
+     - The pattern writes the checkerboard, then writes the inverse to word
+       k while reading word k+1 for its old data, then reads every word
+       back.
+     - ``macro_pattern`` and ``column_pattern`` use that order. Planted
+       fault decoder_ignores_a3 must fail function_typ.
+   * - A2
+     - A floating LBL held high until KEN rises can be pulled down by a
+       falling write bitline or a neighbouring LBL, and no bench measures
+       the dip.
+     - medium
+     - None yet. The coupling needs the drawn column.
+     - Pending: dip of a held LBL with WBL falling and with WBLB falling,
+       and with falling neighbour LBLs through the extracted coupling,
+       failing above 20% of VDD.

@@ -1,0 +1,140 @@
+# BAULK
+
+BAULK is a 16-word by 16-bit register file with one read port and one write
+port, built from IHP SG13G2 sg13_lv transistors for the always-on sensor hub
+of a wearable health chip. It runs from 1.08 V to 1.32 V at 25 MHz, from
+-20 C to 85 C, and still writes and reads at 0.95 V and 10 MHz.
+
+The read path is domino. Each bit column holds two local bitlines (LBL) of
+eight 8T cells. Each LBL has a precharge PMOS and a contention-free delayed
+keeper, in which one inverter and three transistors gate the keeper PMOS from
+the LBL itself and from a keeper enable (KEN). KEN is timed by a replica read
+stack on a 64-cell load, so the keeper cannot conduct while a read pulls the
+LBL down, and one keeper sizing serves LBLs of 8 to 64 cells. A NAND of the
+two LBLs drives the column's global bitline (GBL), and a latch opened by a
+replica column holds DOUT through the next precharge.
+
+Every block is a hand-written SPICE subcircuit in `cells/`, simulated as
+transistors with junction areas and estimated wire loads. No block is drawn
+yet.
+
+## 1 Block diagram
+
+```
+            bit 0                            bit 15 (critical)   replica
+ +--------+--------------------------------------------------+---------+
+ | write  | words 8-15   baulk_bitcell      (LBL1)           | 64-cell |
+ | decode |--------------------------------------------------| load,   |
+ |        | baulk_lbl_keeper x2, baulk_merge                 | 12-cell |
+ | read   |--------------------------------------------------| replica |
+ | decode | words 0-7    baulk_bitcell      (LBL0)           | column  |
+ +--------+--------------------------------------------------+---------+
+ | timing | baulk_gbl_latch, baulk_write_driver (one each a bit)        |
+ +--------+------------------------------------------------------------+
+      CLK RE WE RA[3:0] WA[3:0]          DIN[15:0] DOUT[15:0]
+```
+
+The blocks are listed below. The column and the macro are the levels above
+the leaf blocks.
+
+| Block | Content |
+|---|---|
+| baulk_bitcell | 6T write cell, read stack of an access NMOS over a data NMOS |
+| baulk_decoder | address inverters, eight NAND3 predecoders, 16 NOR2 with two-inverter drivers, used for both ports |
+| baulk_lbl_keeper | precharge PMOS, keeper MK and its gate (MR, MU, MD and the KEN inverter) |
+| baulk_merge | NAND2 of the two LBLs, stacked GBL pull-down |
+| baulk_gbl_latch | GBL precharge, half keeper, latch transparent while LAT is high, DOUT driver |
+| baulk_write_driver | clocked NMOS pull-downs and a cross-coupled PMOS pair, both bitlines released while WCLK is low |
+| baulk_timing | PCHB, RCLK and WCLK from CLK, RE, WE and the replica wordline |
+| baulk_replica | replica wordline, replica 12-cell column for LAT, replica stack on a 64-cell load for KEN |
+| baulk_column | 16 bitcells, two keepers, merge and latch |
+| baulk_macro | 16 columns, 16 write drivers, two decoders, timing and replica |
+
+## 2 Pins
+
+The macro pins are given below.
+
+| Pin | Direction | Timing |
+|---|---|---|
+| CLK | in | 25 MHz, 50% duty. Low precharges, high evaluates. Stopped low in standby |
+| RE, RA[3:0] | in | stable from 1 ns before CLK rises until 1 ns after it falls |
+| WE, WA[3:0], DIN[15:0] | in | as RA. A read of the word written in the same cycle is undefined |
+| DOUT[15:0] | out | valid 4.0 ns after CLK rises, held through the next precharge, one transition at most per read |
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+
+## 3 Results
+
+Every figure below comes from the schematic, with kit models, junction areas
+and estimated wire capacitance. No figure comes from an extracted layout or
+from a model yet. Rows that are not met yet, and parts that are not built,
+are listed in `signoff/pending`, and `signoff run` ends in SIGNOFF OPEN until
+they are done.
+
+The table below holds one line for each row of `signoff/baulk.limits.toml`,
+with the worst figure of one whole `signoff run signoff/baulk.toml` over the
+row's corners and samples.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| function_typ | 0 errors | 0 errors | macro_pattern, tt |
+| function_corners | 0 errors | 0 errors | macro_pattern, tt, ss, ff, sf, fs |
+| read_access | at most 4.0 ns | 2.97 ns | read_access, ss, 85 C (2.96 ns at -20 C) |
+| keeper_charge | at most 5% | 0.124% | lengths, ss, worst of 8 to 64 cells and the 3-sigma weak cell |
+| hold_droop | at most 30% | 6.5% (1.3% on 64 cells) | lengths, ff |
+| hold_output | 0 errors | 0 errors | lengths, ff |
+| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.353 ns | column_pattern, 0.95 V, every corner, 8 samples each |
+| read_energy | at most 3 pJ | 2.08 pJ after 0x0000, 1.55 pJ after 0xFFFF | energy, tt |
+| standby_leakage | at most 1.5 uA | 0.771 uA (all ones) | standby, ff |
+| model_agreement | at most 10% | not built | pending |
+| read_low_supply (stretch) | 0 errors | 0 errors | column_pattern, tt, 0.8 V |
+| length_delay_ratio (stretch) | at most 2 | 1.40 | lengths, ss |
+| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as locked | not built | pending |
+
+The plot below shows the local bitlines of the lengths bench at ss. Every
+discharging LBL has fallen before KEN rises, so the keeper never fights a
+read, and the held 64-cell LBL stays at VDD. It is written by `make lengths
+plot` (doc/plot_lengths.py) from the lengths run at ss, on the schematic.
+
+![LBL waveforms at 8 to 64 cells, corner ss](doc/lengths.png)
+
+The specification sets read access on the extracted column. The figure above
+is from the schematic with estimated wire loads, because the column is not
+drawn yet.
+
+## 4 Use
+
+Two commands do all the work on a fresh clone, from the project root:
+
+| Command | What it does |
+|---|---|
+| `make typ` | simulates the whole macro at typical: it writes a checkerboard and its inverse, reads them back and prints the error count |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+Longer runs are make targets of their own: `make corners` (pattern benches
+at every corner, with the mismatch run of the critical column), `make
+lengths`, `make write-margin`, `make devices` and `make stim` (regenerates
+the stimulus files in `benches/stim`).
+
+## 5 Tools
+
+The project needs the tools below. `.ci/run` installs the Python packages and
+checks that the rest is there.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` |
+| ngspice 45 | every simulation, with the kit's PSP models through OSDI |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
+| Python 3 with numpy and pytest | stimulus generation, read checking and unit tests |
+| matplotlib | `make plot` only |
+
+## 6 Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `cells/` | one subcircuit a block |
+| `benches/` | ngspice decks, their include files and the Python measurements |
+| `benches/stim/` | stimulus and expectation files, generated by `benches/patterns.py` |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
+| `doc/` | design notes and the review of the plan |
