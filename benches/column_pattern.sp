@@ -128,6 +128,29 @@ CLAT   lat    0  9f
 CRCLK  rclk   0  4f
 CWCLK  wclk   0  9f
 
+* Defined start. While WCLK is low the write driver releases both write
+* bitlines, which then hang on leakage alone, and at ss, 0.95 V and -20 C the
+* operating point failed Newton, gmin and source stepping in four of nine runs.
+* Every cell starts at 0 and both bitlines as after a long standby, low; the
+* operating point holds these nodes, and the transient releases them at t = 0.
+.ic v(xcol.xcell0.q)=0
+.ic v(xcol.xcell1.q)=0
+.ic v(xcol.xcell2.q)=0
+.ic v(xcol.xcell3.q)=0
+.ic v(xcol.xcell4.q)=0
+.ic v(xcol.xcell5.q)=0
+.ic v(xcol.xcell6.q)=0
+.ic v(xcol.xcell7.q)=0
+.ic v(xcol.xcell8.q)=0
+.ic v(xcol.xcell9.q)=0
+.ic v(xcol.xcell10.q)=0
+.ic v(xcol.xcell11.q)=0
+.ic v(xcol.xcell12.q)=0
+.ic v(xcol.xcell13.q)=0
+.ic v(xcol.xcell14.q)=0
+.ic v(xcol.xcell15.q)=0
+.ic v(wbl15)=0 v(wblb15)=0
+
 * Tighter relative tolerance: at ss, 0.95 V and -20 C the default stops with
 * timestep too small while the write driver flips the bitlines.
 .option reltol=1e-4

@@ -267,10 +267,8 @@ at sf, above the 5% limit, while tt stays at 3.9% to 5.0% and ff and fs near
 applied, the whole macro reads 128 wrong bits at typical (macro_pattern, tt,
 faults of the sign-off run).
 
-Note that ngspice reports the operating point of the column pattern as found
-only by its transient fallback. The pattern writes every word before it reads
-it, so the state left by the fallback in the cells and the output latch is
-overwritten before any read is checked.
+The column pattern starts from a defined state: every cell at 0 and both
+released write bitlines low (section 6.6).
 
 5 CI time
 ---------
@@ -293,10 +291,30 @@ column_pattern  4.81 us     41         7 to 9             20
 One whole ``.ci/run`` on a clean clone took 74 minutes on 8 cores, against an
 aim of 30 minutes. The spec check took 56 minutes, most of it the 41
 column-pattern runs, and the two faults took another 17 minutes, of which the
-decoder fault's rerun of the typical macro pattern is most. The column
-pattern already runs with a 2 ns maximum step, which gave the same figures as
-0.5 ns at tt. The next shortening step is to aim the decoder fault at a
-shorter bench. No row, corner or sample is to be dropped for it.
+decoder fault's rerun of the typical macro pattern is most.
+
+Three runs of the column pattern at ss and 0.95 V without mismatch, started
+together on an otherwise idle machine, show where its time goes
+(column_pattern, ss, at vdd 0.95, schematic):
+
+=========================== ========== ============ ==========
+Step control                Seconds    Time points  lbl_ns
+=========================== ========== ============ ==========
+reltol 1e-4, 2 ns max step  351        16,737       0.3059
+reltol 1e-4, 5 ns max step  337        15,632       0.3059
+default reltol, 2 ns step   179        8,072        0.3183
+=========================== ========== ============ ==========
+
+The maximum step does not bind: the accuracy control sets the step. Each
+time point costs about 21 ms, nearly all of it in the evaluation of the
+deck's 915 MOS devices, 406 of them in the two decoders and 212 in the
+replica. The default relative
+tolerance halves the time but moves the slowest LBL discharge by 4%, and it
+once stopped with timestep too small (section 6.3), so the bench keeps
+``reltol=1e-4``. The column pattern cannot be shortened further by step
+control. What remains is a smaller deck around the same column, which
+changes what the bench simulates and would need its own comparison against
+this one before it stood in. No row, corner or sample is to be dropped for it.
 
 6 Design failures
 -----------------
@@ -352,3 +370,24 @@ driver, drew 99 nA at ff. The 16 final stacks were replaced by one shared
 to 0.18 um. The decoder now draws 50 nA at ff (decoder, ff). Its rising delay
 at ss is 0.57 ns against a 0.45 ns estimate, which the access figure above
 already includes.
+
+6.6 Operating point of the column pattern at ss and 0.95 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone ``.ci/run`` of the first whole design, the operating
+point of the column pattern failed Newton, gmin stepping and source stepping
+in three of the eight samples at ss and 0.95 V, and in the run without
+mismatch at the same point, and ngspice found it only by its transient
+fallback (column_pattern, ss, at vdd 0.95, schematic). Where it did converge,
+every cell sat at its metastable point, with Q and QB both near 0.47 V. The
+cause is the write driver's standby state: while WCLK is low it releases
+both write bitlines, which then hang on leakage alone, femtoamperes at
+-20 C. An operating-point deck that held only the cells at 0 still failed in
+three of nine runs; one that held the cells and both bitlines converged in
+all of them. The bench now starts every cell at 0 and both bitlines low,
+as after a long standby, through ``.ic``; the operating point holds these
+nodes and the transient releases them at t = 0. Every run at the five
+corners at 0.95 V with 8 samples, and at tt and 0.8 V, then found its
+operating point by gmin stepping without the fallback (scratch copies of
+the deck stopped after 20 ns, schematic). The pattern writes every word
+before it reads it, so no checked read depends on the start state.

@@ -93,7 +93,7 @@ or run that covers it. A test marked pending is not built yet and is listed in
      - medium
      - Both ports work in every cycle, and each bench's time limit comes
        from a timed run.
-     - Run times in section 6 of ``doc/design_notes.rst``.
+     - Run times in section 5 of ``doc/design_notes.rst``.
    * - A1
      - A decoder that ignores an address bit passes a pattern that writes
        word k and reads word k-1, because words k and k+8 hold equal data.
