@@ -220,7 +220,8 @@ run (standby, ff, schematic).
 -----------------------
 
 The figures in this section come from one ``signoff run signoff/baulk.toml``
-of the committed design on the schematic, with the kit's corners and, for
+of the committed design on the schematic (the clean-clone ``.ci/run`` of
+2026-12-23), with the kit's corners and, for
 the column pattern, 8 mismatch samples at each corner.
 
 The whole macro wrote the checkerboard, wrote the inverse while reading the
@@ -288,9 +289,10 @@ lengths         50 ns       5          0.3                10
 column_pattern  4.81 us     41         7 to 9             20
 =============== =========== ========== ================== ========
 
-One whole ``.ci/run`` on a clean clone took 74 minutes on 8 cores, against an
-aim of 30 minutes. The spec check took 56 minutes, most of it the 41
-column-pattern runs, and the two faults took another 17 minutes, of which the
+One whole ``.ci/run`` on a clean clone took 59 minutes on 8 cores on
+2026-12-23, against an aim of 30 minutes (an earlier one took 74 minutes on a
+busier machine). The spec check took 45 minutes, most of it the 41
+column-pattern runs, and the two faults took another 13 minutes, of which the
 decoder fault's rerun of the typical macro pattern is most.
 
 Three runs of the column pattern at ss and 0.95 V without mismatch, started

@@ -102,7 +102,8 @@ or run that covers it. A test marked pending is not built yet and is listed in
        k while reading word k+1 for its old data, then reads every word
        back.
      - ``macro_pattern`` and ``column_pattern`` use that order. Planted
-       fault decoder_ignores_a3 must fail function_typ.
+       fault decoder_ignores_a3 fails function_typ with 128 wrong bits
+       (faults of the sign-off run).
    * - A2
      - A floating LBL held high until KEN rises can be pulled down by a
        falling write bitline or a neighbouring LBL, and no bench measures

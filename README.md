@@ -72,7 +72,8 @@ they are done.
 
 The table below holds one line for each row of `signoff/baulk.limits.toml`,
 with the worst figure of one whole `signoff run signoff/baulk.toml` over the
-row's corners and samples.
+row's corners and samples: the `.ci/run` of a clean clone on 2026-12-23,
+schematic, which ended in SIGNOFF OPEN with both planted faults caught.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
