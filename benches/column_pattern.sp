@@ -130,7 +130,8 @@ CWCLK  wclk   0  9f
 
 * Defined start. While WCLK is low the write driver releases both write
 * bitlines, which then hang on leakage alone, and at ss, 0.95 V and -20 C the
-* operating point failed Newton, gmin and source stepping in four of nine runs.
+* operating point failed Newton, gmin and source stepping in three of eight
+* samples (doc/design_notes.rst, section 6.6).
 * Every cell starts at 0 and both bitlines as after a long standby, low; the
 * operating point holds these nodes, and the transient releases them at t = 0.
 .ic v(xcol.xcell0.q)=0

@@ -290,8 +290,8 @@ column_pattern  4.81 us     41         7 to 9             20
 =============== =========== ========== ================== ========
 
 One whole ``.ci/run`` on a clean clone took 59 minutes on 8 cores on
-2026-12-23, against an aim of 30 minutes (an earlier one took 74 minutes on a
-busier machine). The spec check took 45 minutes, most of it the 41
+2026-12-23, against an aim of 30 minutes (an earlier clean-clone run took 74
+minutes). The spec check took 45 minutes, most of it the 41
 column-pattern runs, and the two faults took another 13 minutes, of which the
 decoder fault's rerun of the typical macro pattern is most.
 
@@ -308,9 +308,9 @@ default reltol, 2 ns step   179        8,072        0.3183
 =========================== ========== ============ ==========
 
 The maximum step does not bind: the accuracy control sets the step. Each
-time point costs about 21 ms, nearly all of it in the evaluation of the
-deck's 915 MOS devices, 406 of them in the two decoders and 212 in the
-replica. The default relative
+time point costs about 21 ms. The deck holds 915 MOS devices, 406 of them
+in the two decoders and 212 in the replica, and device evaluation took 90% of
+the time of the read_access deck (section 6.2); it was not profiled here. The default relative
 tolerance halves the time but moves the slowest LBL discharge by 4%, and it
 once stopped with timestep too small (section 6.3), so the bench keeps
 ``reltol=1e-4``. The column pattern cannot be shortened further by step
@@ -376,20 +376,23 @@ already includes.
 6.6 Operating point of the column pattern at ss and 0.95 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the clean-clone ``.ci/run`` of the first whole design, the operating
-point of the column pattern failed Newton, gmin stepping and source stepping
-in three of the eight samples at ss and 0.95 V, and in the run without
-mismatch at the same point, and ngspice found it only by its transient
-fallback (column_pattern, ss, at vdd 0.95, schematic). Where it did converge,
-every cell sat at its metastable point, with Q and QB both near 0.47 V. The
-cause is the write driver's standby state: while WCLK is low it releases
-both write bitlines, which then hang on leakage alone, femtoamperes at
--20 C. An operating-point deck that held only the cells at 0 still failed in
-three of nine runs; one that held the cells and both bitlines converged in
-all of them. The bench now starts every cell at 0 and both bitlines low,
-as after a long standby, through ``.ic``; the operating point holds these
-nodes and the transient releases them at t = 0. Every run at the five
-corners at 0.95 V with 8 samples, and at tt and 0.8 V, then found its
-operating point by gmin stepping without the fallback (scratch copies of
-the deck stopped after 20 ns, schematic). The pattern writes every word
-before it reads it, so no checked read depends on the start state.
+In the first clean-clone ``.ci/run`` of 2026-12-23, the operating point of
+the column pattern failed Newton, gmin stepping and source stepping in three
+of the eight samples at ss and 0.95 V, and ngspice found it only by its
+transient fallback (column_pattern, ss, at vdd 0.95, schematic). An
+operating-point copy of the deck showed the same in four of nine runs: the
+eight samples and the run without mismatch. In a sample that did converge
+(sample 1), Q and QB of all 16 cells sat between 0.42 V and 0.50 V, near the
+cells' metastable point. The cause is the write driver's standby state:
+while WCLK is low it releases both write bitlines, which then hang on
+leakage alone. A copy that held only the cells at 0 still failed in three of
+nine runs; copies that held the cells and both bitlines converged in all
+nine. The bench now starts every cell at 0 and both bitlines low, as after a
+long standby, through ``.ic``; the operating point holds these nodes and the
+transient releases them at t = 0. Scratch copies of the deck stopped after
+20 ns then found the operating point by gmin stepping without the fallback
+in every run at the five corners at 0.95 V with 8 samples and at tt and
+0.8 V, and so did all 41 column-pattern runs of the second clean-clone
+``.ci/run`` of the same day, whose figures equal those of the first
+(schematic). The pattern writes every word before it reads it, so no
+checked read depends on the start state.
