@@ -7,7 +7,7 @@ CONFIG   := signoff/baulk.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 
-.PHONY: typ corners lengths plot write-margin devices stim unit test clean
+.PHONY: typ corners crossings lengths plot write-margin devices stim layout unit test clean
 
 # whole macro, checkerboard and inverse, typical corner
 typ:
@@ -16,6 +16,18 @@ typ:
 # every corner of the pattern rows, with the fixed-seed mismatch run of the critical column
 corners:
 	$(SIGNOFF) sim $(CONFIG) macro_pattern column_pattern -j $(JOBS) --out build/corners
+
+# each block's shortest bench at the crossings of process, temperature and supply
+CROSSINGS := ss:85:1.08 ff:-20:1.32 ff:85:1.08 sf:85:1.08 fs:-20:1.32
+crossings:
+	@status=0; for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; rest=$${crossing#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
+	  out=build/crossings/$$corner-$$temp-$$vdd; \
+	  $(SIGNOFF) sim $(CONFIG) lengths --corner $$corner --at temp=$$temp --at vdd=$$vdd --out $$out/lengths || status=1; \
+	  $(SIGNOFF) sim benches/design.toml write_margin decoder -j 2 --corner $$corner --at temp=$$temp --at vdd=$$vdd --out $$out/blocks || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) column_pattern --corner $$corner --at temp=$$temp --at vdd=0.95 --out $$out/column_low || status=1; \
+	  $(SIGNOFF) sim benches/design.toml write_margin --corner $$corner --at temp=$$temp --at vdd=0.95 --out $$out/write_low || status=1; \
+	done; exit $$status
 
 # one column at 8, 16, 32 and 64 cells per LBL, every corner
 lengths:
@@ -41,6 +53,10 @@ devices:
 # generated stimulus and expectation files
 stim:
 	$(PYTHON) benches/patterns.py
+
+# drawn column and three-column tile, with a picture of the column
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -155,7 +155,7 @@ CWCLK  wclk   0  9f
 * Tighter relative tolerance: at ss, 0.95 V and -20 C the default stops with
 * timestep too small while the write driver flips the bitlines.
 .option reltol=1e-4
-.tran 2n 4810n
+.tran 2n 3310n
 .control
 set num_threads=1
 save vdd clk pchb dout15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 xcol.lbl0 xcol.lbl1

@@ -94,7 +94,7 @@ CRCLK   rclk  0  4f
 * d8: 8 cells, selected cell stores 1
 VB_d8  vddb_d8  0  {vdd}
 XKEEP_d8  lbl_d8  pchb  ken  vddb_d8  vdd  0  baulk_lbl_keeper
-XSEL_d8  vdd  rwl0  vdd  0  lbl_d8  0  vdd  0  baulk_bitcell
+XSEL_d8  0  rwl0  0  0  lbl_d8  0  vdd  0  baulk_bitcell
 XU7_d8  lbl_d8  vdd  0  load7
 CLBL_d8  lbl_d8  0  2.9f  $ 8 cells of 1.8 um plus 5 um at 0.15 fF/um
 XMERGE_d8  lbl_d8  vdd  gbl_d8  vdd  0  baulk_merge
@@ -106,7 +106,7 @@ CLOAD_d8  dout_d8  0  10f
 * d16: 16 cells, selected cell stores 1
 VB_d16  vddb_d16  0  {vdd}
 XKEEP_d16  lbl_d16  pchb  ken  vddb_d16  vdd  0  baulk_lbl_keeper
-XSEL_d16  vdd  rwl0  vdd  0  lbl_d16  0  vdd  0  baulk_bitcell
+XSEL_d16  0  rwl0  0  0  lbl_d16  0  vdd  0  baulk_bitcell
 XU7_d16  lbl_d16  vdd  0  load7
 XU8_0_d16  lbl_d16  vdd  0  load8
 CLBL_d16  lbl_d16  0  5.1f  $ 16 cells of 1.8 um plus 5 um at 0.15 fF/um
@@ -119,7 +119,7 @@ CLOAD_d16  dout_d16  0  10f
 * d32: 32 cells, selected cell stores 1
 VB_d32  vddb_d32  0  {vdd}
 XKEEP_d32  lbl_d32  pchb  ken  vddb_d32  vdd  0  baulk_lbl_keeper
-XSEL_d32  vdd  rwl0  vdd  0  lbl_d32  0  vdd  0  baulk_bitcell
+XSEL_d32  0  rwl0  0  0  lbl_d32  0  vdd  0  baulk_bitcell
 XU7_d32  lbl_d32  vdd  0  load7
 XU8_0_d32  lbl_d32  vdd  0  load8
 XU8_1_d32  lbl_d32  vdd  0  load8
@@ -134,7 +134,7 @@ CLOAD_d32  dout_d32  0  10f
 * d64: 64 cells, selected cell stores 1
 VB_d64  vddb_d64  0  {vdd}
 XKEEP_d64  lbl_d64  pchb  ken  vddb_d64  vdd  0  baulk_lbl_keeper
-XSEL_d64  vdd  rwl0  vdd  0  lbl_d64  0  vdd  0  baulk_bitcell
+XSEL_d64  0  rwl0  0  0  lbl_d64  0  vdd  0  baulk_bitcell
 XU7_d64  lbl_d64  vdd  0  load7
 XU8_0_d64  lbl_d64  vdd  0  load8
 XU8_1_d64  lbl_d64  vdd  0  load8
@@ -153,7 +153,7 @@ CLOAD_d64  dout_d64  0  10f
 * w64: 64 cells, selected cell stores 1
 VB_w64  vddb_w64  0  {vdd}
 XKEEP_w64  lbl_w64  pchb  ken  vddb_w64  vdd  0  baulk_lbl_keeper
-XSEL_w64  vdd  rwl0  vdd  0  lbl_w64  0  vdd  0  weak_cell
+XSEL_w64  0  rwl0  0  0  lbl_w64  0  vdd  0  weak_cell
 XU7_w64  lbl_w64  vdd  0  load7
 XU8_0_w64  lbl_w64  vdd  0  load8
 XU8_1_w64  lbl_w64  vdd  0  load8
@@ -172,7 +172,7 @@ CLOAD_w64  dout_w64  0  10f
 * h8: 8 cells, selected cell stores 0
 VB_h8  vddb_h8  0  {vdd}
 XKEEP_h8  lbl_h8  pchb  ken  vddb_h8  vdd  0  baulk_lbl_keeper
-XSEL_h8  vdd  rwl0  0  vdd  lbl_h8  0  vdd  0  baulk_bitcell
+XSEL_h8  0  rwl0  0  0  lbl_h8  0  vdd  0  baulk_bitcell
 XU7_h8  lbl_h8  vdd  0  load7
 CLBL_h8  lbl_h8  0  2.9f  $ 8 cells of 1.8 um plus 5 um at 0.15 fF/um
 XMERGE_h8  lbl_h8  vdd  gbl_h8  vdd  0  baulk_merge
@@ -184,7 +184,7 @@ CLOAD_h8  dout_h8  0  10f
 * h16: 16 cells, selected cell stores 0
 VB_h16  vddb_h16  0  {vdd}
 XKEEP_h16  lbl_h16  pchb  ken  vddb_h16  vdd  0  baulk_lbl_keeper
-XSEL_h16  vdd  rwl0  0  vdd  lbl_h16  0  vdd  0  baulk_bitcell
+XSEL_h16  0  rwl0  0  0  lbl_h16  0  vdd  0  baulk_bitcell
 XU7_h16  lbl_h16  vdd  0  load7
 XU8_0_h16  lbl_h16  vdd  0  load8
 CLBL_h16  lbl_h16  0  5.1f  $ 16 cells of 1.8 um plus 5 um at 0.15 fF/um
@@ -197,7 +197,7 @@ CLOAD_h16  dout_h16  0  10f
 * h32: 32 cells, selected cell stores 0
 VB_h32  vddb_h32  0  {vdd}
 XKEEP_h32  lbl_h32  pchb  ken  vddb_h32  vdd  0  baulk_lbl_keeper
-XSEL_h32  vdd  rwl0  0  vdd  lbl_h32  0  vdd  0  baulk_bitcell
+XSEL_h32  0  rwl0  0  0  lbl_h32  0  vdd  0  baulk_bitcell
 XU7_h32  lbl_h32  vdd  0  load7
 XU8_0_h32  lbl_h32  vdd  0  load8
 XU8_1_h32  lbl_h32  vdd  0  load8
@@ -212,7 +212,7 @@ CLOAD_h32  dout_h32  0  10f
 * h64: 64 cells, selected cell stores 0
 VB_h64  vddb_h64  0  {vdd}
 XKEEP_h64  lbl_h64  pchb  ken  vddb_h64  vdd  0  baulk_lbl_keeper
-XSEL_h64  vdd  rwl0  0  vdd  lbl_h64  0  vdd  0  baulk_bitcell
+XSEL_h64  0  rwl0  0  0  lbl_h64  0  vdd  0  baulk_bitcell
 XU7_h64  lbl_h64  vdd  0  load7
 XU8_0_h64  lbl_h64  vdd  0  load8
 XU8_1_h64  lbl_h64  vdd  0  load8
@@ -227,6 +227,18 @@ XLATCH_h64  gbl_h64  pchb  lat  dout_h64  vdd  0  baulk_gbl_latch
 CGBL_h64  gbl_h64  0  5.8f
 XLOAD_h64  load_h64  dout_h64  vdrv  0  sg13g2_inv_1
 CLOAD_h64  dout_h64  0  10f
+
+* Selected cells get their data by .ic with the write port off, as in the macro,
+* where no write holds a cell that is being read.
+.ic v(xsel_d8.q)={vdd} v(xsel_d8.qb)=0
+.ic v(xsel_d16.q)={vdd} v(xsel_d16.qb)=0
+.ic v(xsel_d32.q)={vdd} v(xsel_d32.qb)=0
+.ic v(xsel_d64.q)={vdd} v(xsel_d64.qb)=0
+.ic v(xsel_w64.q)={vdd} v(xsel_w64.qb)=0
+.ic v(xsel_h8.q)=0 v(xsel_h8.qb)={vdd}
+.ic v(xsel_h16.q)=0 v(xsel_h16.qb)={vdd}
+.ic v(xsel_h32.q)=0 v(xsel_h32.qb)={vdd}
+.ic v(xsel_h64.q)=0 v(xsel_h64.qb)={vdd}
 
 .tran 0.1n 50n
 .control

@@ -55,6 +55,41 @@ def checkerboard_sequence():
     return cycles
 
 
+def column_sequence():
+    cycles = []
+    for k in range(WORDS):
+        cycles.append(Cycle(write=(k, checkerboard(k)), read=k - 1 if k else None))
+    for k in range(WORDS):
+        cycles.append(Cycle(write=(k, inverse(k)), read=(k - 1) % WORDS))
+    cycles.append(Cycle(read=WORDS - 1))
+    return cycles
+
+
+def address_sequence():
+    # one word for each address bit and word 0, all written before the first
+    # read, so a dropped address bit overwrites word 0 or reads two words
+    words = [0, 1, 2, 4, 8]
+    cycles = [Cycle(write=(word, 0x1111 * word)) for word in words]
+    cycles += [Cycle(read=word) for word in words]
+    return cycles
+
+
+def coupling_sequence():
+    # middle bit 1 holds 0 while bits 0 and 2 read 1, and a write to the next
+    # word swings the middle write bitlines, 0 after 1, then 1 after 0
+    held, swing = 0x0005, 0x0002
+    return [
+        Cycle(write=(0, held)),
+        Cycle(write=(8, held)),
+        Cycle(write=(1, swing)),
+        Cycle(write=(1, 0x0000), read=0),
+        Cycle(write=(1, swing), read=0),
+        Cycle(write=(9, 0x0000), read=8),
+        Cycle(write=(9, swing), read=8),
+        Cycle(),
+    ]
+
+
 def access_sequence():
     return [
         Cycle(write=(1, 0xFFFF)),
@@ -207,9 +242,13 @@ def standby_file():
 def generate():
     all_pins = CONTROL_PINS + ADDRESS_PINS + DATA_PINS
     column_pins = CONTROL_PINS + ADDRESS_PINS + ["din15"]
+    tile_pins = CONTROL_PINS + ADDRESS_PINS + ["din0", "din1", "din2"]
     files = {}
     files.update(bench_files("macro_pattern", checkerboard_sequence(), 40, all_pins))
-    files.update(bench_files("column_pattern", checkerboard_sequence(), 100, column_pins))
+    files.update(bench_files("column_pattern", column_sequence(), 100, column_pins))
+    files.update(bench_files("address", address_sequence(), 40, all_pins))
+    files.update(bench_files("column_read", column_sequence(), 40, column_pins))
+    files.update(bench_files("lbl_coupling", coupling_sequence(), 40, tile_pins))
     files.update(bench_files("read_access", access_sequence(), 40, all_pins))
     files.update(bench_files("energy", energy_sequence(), 40, all_pins,
                              energy=[(3, "after_0000"), (4, "after_ffff")]))

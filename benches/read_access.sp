@@ -10,11 +10,16 @@ baulk_macro read access of bit 15 in four sequences
 .tran 0.5n 290n
 .control
 set num_threads=1
-save vdd clk xmacro.pchb dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.rwl0 xmacro.rwl1 xmacro.rwl2 xmacro.rwl3 xmacro.rwl4 xmacro.rwl5 xmacro.rwl6 xmacro.rwl7 xmacro.rwl8 xmacro.rwl9 xmacro.rwl10 xmacro.rwl11 xmacro.rwl12 xmacro.rwl13 xmacro.rwl14 xmacro.rwl15
+save vdd clk xmacro.pchb xmacro.rclk xmacro.lat xmacro.xcol15.lbl0 xmacro.xcol15.lbl1 xmacro.xcol15.gbl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.rwl0 xmacro.rwl1 xmacro.rwl2 xmacro.rwl3 xmacro.rwl4 xmacro.rwl5 xmacro.rwl6 xmacro.rwl7 xmacro.rwl8 xmacro.rwl9 xmacro.rwl10 xmacro.rwl11 xmacro.rwl12 xmacro.rwl13 xmacro.rwl14 xmacro.rwl15
 run
 
 * columns for benches/readcheck.py
 let pchb = v(xmacro.pchb)
+let rclk = v(xmacro.rclk)
+let lat = v(xmacro.lat)
+let lbl0 = v(xmacro.xcol15.lbl0)
+let lbl1 = v(xmacro.xcol15.lbl1)
+let gbl = v(xmacro.xcol15.gbl)
 let rwl0 = v(xmacro.rwl0)
 let rwl1 = v(xmacro.rwl1)
 let rwl2 = v(xmacro.rwl2)
@@ -33,6 +38,6 @@ let rwl14 = v(xmacro.rwl14)
 let rwl15 = v(xmacro.rwl15)
 set wr_singlescale
 set wr_vecnames
-wrdata read_access.dat vdd clk pchb dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+wrdata read_access.dat vdd clk pchb rclk lat lbl0 lbl1 gbl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 .endc
 .end

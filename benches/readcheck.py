@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 END_SLACK_NS = 1e-3
+STAGES = ("pchb", "rclk", "rwl", "lbl", "gbl", "lat", "dout")
 
 
 @dataclass
@@ -35,7 +36,7 @@ class Energy:
 
 
 def fail(message):
-    sys.exit(f"readcheck: {message}")
+    sys.exit(f"{Path(sys.argv[0]).stem}: {message}")
 
 
 def read_lines(path):
@@ -220,6 +221,45 @@ def bitline_delay(waves, reads, bit):
     return worst
 
 
+def stage_times(waves, reads, bit, period):
+    clk = waves.column("clk")
+    wordlines = np.max(waves.matching(r"rwl\d+"), axis=0)
+    bitlines = [waves.column("lbl0"), waves.column("lbl1")]
+    edges = {"pchb": (waves.column("pchb"), 1), "rclk": (waves.column("rclk"), 1),
+             "rwl": (wordlines, 1), "gbl": (waves.column("gbl"), -1),
+             "lat": (waves.column("lat"), 1)}
+
+    worst = None
+    for previous, read in zip(reads, reads[1:]):
+        if previous.bit(bit) or not read.bit(bit):
+            continue
+        clock = waves.crossings(clk, read.rise - period / 4, read.fall, 1)
+        if len(clock) == 0:
+            fail(f"clk does not rise in the read of cycle {read.cycle}")
+        start = clock[0]
+
+        times = {}
+        for name, (values, direction) in edges.items():
+            crossings = waves.crossings(values, start, read.fall, direction)
+            if len(crossings) == 0:
+                fail(f"{name} does not {'rise' if direction > 0 else 'fall'} in the read of cycle {read.cycle}")
+            times[name] = crossings[0] - start
+        falls = [t for lbl in bitlines for t in waves.crossings(lbl, start, read.fall, -1)[:1]]
+        if not falls:
+            fail(f"neither lbl0 nor lbl1 discharges in the read of cycle {read.cycle}")
+        times["lbl"] = min(falls) - start
+        rises = waves.crossings(waves.column(f"dout{bit}"), start, read.fall, 1)
+        if len(rises) == 0:
+            fail(f"dout{bit} does not rise in the read of cycle {read.cycle}")
+        times["dout"] = rises[-1] - start
+
+        if worst is None or times["dout"] > worst["dout"]:
+            worst = times
+    if worst is None:
+        fail(f"no read of a 1 after a 0 on bit {bit}, so the stage times are undefined")
+    return [(f"stage_{name}_ns", worst[name]) for name in STAGES]
+
+
 def read_energy(waves, record):
     power = waves.column("vdd") * waves.column("ivdd")
     time, power = waves.window(power, record.start, record.end)
@@ -236,14 +276,15 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, nargs="+", default=list(range(16)))
     parser.add_argument("--access", action="store_true")
     parser.add_argument("--lbl", action="store_true")
+    parser.add_argument("--stages", action="store_true")
     parser.add_argument("--energy", action="store_true")
     args = parser.parse_args(argv)
 
     bits = sorted(set(args.bits))
     if not all(0 <= b < 16 for b in bits):
         fail("--bits must be in 0 to 15")
-    if args.lbl and len(bits) != 1:
-        fail("--lbl needs exactly one bit in --bits")
+    if (args.lbl or args.stages) and len(bits) != 1:
+        fail("--lbl and --stages need exactly one bit in --bits")
 
     period, stop, reads, energies = parse_expect(args.expect)
     waves = Waves(args.data)
@@ -257,6 +298,8 @@ def main(argv=None):
         figures.append(("access_ns", access_time(waves, reads, bits, period)))
     if args.lbl:
         figures.append(("lbl_ns", bitline_delay(waves, reads, bits[0])))
+    if args.stages:
+        figures += stage_times(waves, reads, bits[0], period)
     if args.energy:
         if not energies:
             fail(f"{args.expect}: no energy records")

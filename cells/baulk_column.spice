@@ -32,11 +32,4 @@ XKEEP1  LBL1  PCHB  KEN  VDD  VDD  VSS  baulk_lbl_keeper
 XMERGE  LBL0  LBL1  GBL  VDD  VSS  baulk_merge
 XLATCH  GBL   PCHB  LAT  DOUT VDD  VSS  baulk_gbl_latch
 
-* wire estimates, 0.15 fF/um on Metal1 and Metal2 with neighbours
-CLBL0   LBL0  VSS  2.9f   $ 8 cells of 1.8 um plus 5 um into the periphery
-CLBL1   LBL1  VSS  2.9f
-CGBL    GBL   VSS  5.8f   $ 16 cells plus 10 um of periphery, 39 um
-CWBL    WBL   VSS  5.8f   $ 39 um
-CWBLB   WBLB  VSS  5.8f
-
 .ends

@@ -76,34 +76,48 @@ def test_inputs_change_before_the_rise():
     assert level("column_pattern", "din15", 85.1) == VDD     # 100 ns period, quarter before 110 ns
 
 
-@pytest.mark.parametrize("name, period", [("macro_pattern", 40), ("column_pattern", 100)])
-def test_pattern_sequence_on_pins(name, period):
-    def bus(prefix, width, time):
-        return sum(int(level(name, f"{prefix}{i}", time) > VDD / 2) << i for i in range(width))
+def bus(name, prefix, width, time):
+    return sum(int(level(name, f"{prefix}{i}", time) > VDD / 2) << i for i in range(width))
 
-    for k in range(48):
+
+def macro_cycle(k):
+    if k < 16:
+        return (k, cb(k)), k - 1
+    if k < 32:
+        return (k - 16, inv(k - 16)), (k - 15) % 16
+    word = (k - 32 + 8) % 16
+    return (word, inv(word)), k - 32
+
+
+def column_cycle(k):
+    if k < 16:
+        return (k, cb(k)), k - 1
+    if k < 32:
+        return (k - 16, inv(k - 16)), (k - 17) % 16
+    return None, 15
+
+
+@pytest.mark.parametrize("name, period, cycles, sequence", [
+    ("macro_pattern", 40, 48, macro_cycle),
+    ("column_pattern", 100, 33, column_cycle)])
+def test_pattern_sequence_on_pins(name, period, cycles, sequence):
+    for k in range(cycles):
         strobe = 10 + k * period + period / 2
-        if k < 16:
-            write, read = (k, cb(k)), k - 1
-        elif k < 32:
-            write, read = (k - 16, inv(k - 16)), (k - 15) % 16
-        else:
-            word = (k - 32 + 8) % 16
-            write, read = (word, inv(word)), k - 32
-        assert level(name, "we", strobe) == VDD
-        assert bus("wa", 4, strobe) == write[0]
-        if name == "macro_pattern":
-            assert bus("din", 16, strobe) == write[1]
-        else:
-            assert (level(name, "din15", strobe) > VDD / 2) == write[1] >> 15
+        write, read = sequence(k)
+        assert level(name, "we", strobe) == (VDD if write else 0)
+        if write:
+            assert bus(name, "wa", 4, strobe) == write[0]
+            if name == "macro_pattern":
+                assert bus(name, "din", 16, strobe) == write[1]
+            else:
+                assert (level(name, "din15", strobe) > VDD / 2) == write[1] >> 15
         assert level(name, "re", strobe) == (VDD if read >= 0 else 0)
         if read >= 0:
-            assert bus("ra", 4, strobe) == read
+            assert bus(name, "ra", 4, strobe) == read
 
 
-@pytest.mark.parametrize("name", ["macro_pattern", "column_pattern"])
-def test_expected_words(name):
-    words = {k: record[3] for k, record in reads(name).items()}
+def test_macro_expected_words():
+    words = {k: record[3] for k, record in reads("macro_pattern").items()}
     assert sorted(words) == list(range(1, 48))
     for k in range(1, 16):
         assert words[k] == cb(k - 1)
@@ -114,11 +128,60 @@ def test_expected_words(name):
         assert words[32 + j] == inv(j)
 
 
+def test_column_expected_words():
+    words = {k: record[3] for k, record in reads("column_pattern").items()}
+    assert sorted(words) == list(range(1, 33))
+    for k in range(1, 17):
+        assert words[k] == cb(k - 1)
+    for k in range(17, 33):
+        assert words[k] == inv(k - 17)
+
+
+def test_column_reads_the_previous_write():
+    words = {k: record[3] for k, record in reads("column_pattern").items()}
+    for k in words:
+        write = column_cycle(k - 1)[0]
+        assert column_cycle(k)[1] == write[0]
+        assert words[k] == write[1]
+
+
+def test_column_cells_hold_both_values():
+    written, read = {}, {}
+    words = {k: record[3] for k, record in reads("column_pattern").items()}
+    for k in range(33):
+        write, word = column_cycle(k)
+        if write:
+            written.setdefault(write[0], set()).add(write[1] >> 15)
+        if k in words:
+            read.setdefault(word, set()).add(words[k] >> 15)
+    assert written == read == {word: {0, 1} for word in range(16)}
+
+
+def test_address_sequence_on_pins():
+    words = [0, 1, 2, 4, 8]
+    for k in range(10):
+        strobe = 10 + k * 40 + 20
+        word = words[k % 5]
+        assert level("address", "we", strobe) == (VDD if k < 5 else 0)
+        assert level("address", "re", strobe) == (VDD if k >= 5 else 0)
+        if k < 5:
+            assert bus("address", "wa", 4, strobe) == word
+            assert bus("address", "din", 16, strobe) == 0x1111 * word
+        else:
+            assert bus("address", "ra", 4, strobe) == word
+
+
+def test_address_expected_words():
+    assert {k: r[3] for k, r in reads("address").items()} == {
+        5: 0x0000, 6: 0x1111, 7: 0x2222, 8: 0x4444, 9: 0x8888}
+    assert "stop    410" in FILES["address.expect"]
+
+
 def test_read_windows():
     assert reads("macro_pattern")[16][:3] == (650, 670, 690)
     assert reads("column_pattern")[16][:3] == (1610, 1660, 1710)
     assert "stop    1930" in FILES["macro_pattern.expect"]
-    assert "stop    4810" in FILES["column_pattern.expect"]
+    assert "stop    3310" in FILES["column_pattern.expect"]
 
 
 def test_column_pattern_drives_bit_15_only():

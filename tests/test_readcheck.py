@@ -219,6 +219,61 @@ def test_bitline_needs_one_bit(tmp_path, capsys):
 
 
 #-------------------------------------------------------------------------------
+# Stage times
+#-------------------------------------------------------------------------------
+def staged(bench, gbl=0.5):
+    half = PERIOD / 2
+    ones = [r for k, r in enumerate(bench.rises) if bench.words[k] >> 15 & 1]
+    bench.columns["rclk"] = bench.wave(0, [t for r in bench.rises for t in (r + 0.25, r + half + 0.1)])
+    bench.columns["gbl"] = bench.wave(1, [t for r in ones for t in (r + gbl, r + half + 0.6)])
+    bench.columns["lat"] = bench.wave(0, [t for r in bench.rises for t in (r + 0.8, r + half + 0.1)])
+    return bench
+
+
+def test_stage_times(tmp_path, capsys):
+    bench = staged(Bench(ALTERNATE, access=[1.0, 1.1, 1.0, 1.1], lbl=[0.3] * 4))
+    figures = run(bench, tmp_path, capsys, "--stages", "--bits", "15")
+    expected = {"pchb": 0.15, "rclk": 0.2, "rwl": 0.25, "lbl": 0.55, "gbl": 0.45, "lat": 0.75, "dout": 1.1}
+    for name, value in expected.items():
+        assert figures[f"stage_{name}_ns"] == pytest.approx(value, abs=0.005)
+
+
+@pytest.mark.parametrize("access", [[1.0, 2.0, 1.0, 1.2], [1.0, 1.2, 1.0, 2.0]])
+def test_stage_times_of_slowest_rise_in_either_order(tmp_path, capsys, access):
+    bench = staged(Bench(ALTERNATE, access=access))
+    figures = run(bench, tmp_path, capsys, "--stages", "--bits", "15")
+    assert figures["stage_dout_ns"] == pytest.approx(2.0, abs=0.005)
+
+
+def test_stage_times_skip_falling_reads(tmp_path, capsys):
+    bench = staged(Bench([0x0000, 0xFFFF, 0x0000], access=[1.0, 1.2, 3.0]))
+    figures = run(bench, tmp_path, capsys, "--stages", "--bits", "15")
+    assert figures["stage_dout_ns"] == pytest.approx(1.2, abs=0.005)
+
+
+def test_stage_times_with_rising_gbl_fail(tmp_path, capsys):
+    bench = staged(Bench(ALTERNATE))
+    bench.columns["gbl"] = VDD - bench.columns["gbl"]
+    with pytest.raises(SystemExit) as exit:
+        run(bench, tmp_path, capsys, "--stages", "--bits", "15")
+    assert exit.value.code != 0
+
+
+def test_stage_times_without_gbl_fail(tmp_path, capsys):
+    bench = staged(Bench(ALTERNATE))
+    del bench.columns["gbl"]
+    with pytest.raises(SystemExit) as exit:
+        run(bench, tmp_path, capsys, "--stages", "--bits", "15")
+    assert exit.value.code != 0
+
+
+def test_stage_times_need_one_bit(tmp_path, capsys):
+    with pytest.raises(SystemExit) as exit:
+        run(staged(Bench(ALTERNATE)), tmp_path, capsys, "--stages")
+    assert exit.value.code != 0
+
+
+#-------------------------------------------------------------------------------
 # Energy
 #-------------------------------------------------------------------------------
 def test_energy_in_file_order(tmp_path, capsys):
