@@ -6,11 +6,12 @@ PYTHON   ?= python3
 CONFIG   := signoff/baulk.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: typ corners crossings lengths plot write-margin devices stim layout unit test clean
+.PHONY: typ corners crossings lengths plot write-margin devices stim layout picture extract unit test clean
 
 # whole macro, checkerboard and inverse, typical corner
-typ:
+typ: layout
 	$(SIGNOFF) sim $(CONFIG) macro_pattern --corner tt -j 1
 
 # every corner of the pattern rows, with the fixed-seed mismatch run of the critical column
@@ -54,14 +55,25 @@ devices:
 stim:
 	$(PYTHON) benches/patterns.py
 
-# drawn column and three-column tile, with a picture of the column
+# drawn column and three-column tile in build/gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
+	$(KLAYOUT) -r layout/column.py
+
+# doc/column_layout.png, the tile turned on its side
+picture:
+	$(KLAYOUT) -rd picture=doc/column_layout.png -r layout/column.py
+
+# extracted column and tile, and the benches that hold the column, at every corner
+extract: layout
+	$(SIGNOFF) extract signoff/column.toml baulk_column baulk_column_tile
+	$(SIGNOFF) sim signoff/column.toml column_read lbl_coupling -j $(JOBS) --out build/extract/column
+	$(SIGNOFF) sim $(CONFIG) read_access column_pattern -j $(JOBS) --out build/extract/macro
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -261,6 +261,14 @@ The 8-cell LBL droops most because the wordline edge couples through the
 selected access device onto its smaller capacitance. It recovers once KEN
 turns the keeper on.
 
+The selected cell of each LBL in the lengths bench gets its data by ``.ic``
+with its write wordline and both write bitlines low, as in the macro, where
+no write holds a cell that is being read. An earlier version held it through
+its own write port (WWL at VDD, WBL driven). The change moved no printed
+figure by more than 0.0001 (lengths, tt, ss and ff, schematic, run before and
+after the change): the 64-cell droop at ff went from 6.4575% to 6.4574%, and
+every read delay, t_en and keeper charge was unchanged.
+
 With the conventional-keeper fault applied, MK conducts from the end of
 precharge, and the keeper charge rises to 6.1% to 7.9% at ss and 6.3% to 8.2%
 at sf, above the 5% limit, while tt stays at 3.9% to 5.0% and ff and fs near
@@ -396,3 +404,38 @@ in every run at the five corners at 0.95 V with 8 samples and at tt and
 ``.ci/run`` of the same day, whose figures equal those of the first
 (schematic). The pattern writes every word before it reads it, so no
 checked read depends on the start state.
+
+7 Crossings
+-----------
+
+The corners of the specification pair slow devices with the low supply and
+cold, and fast devices with the high supply and hot. ``make crossings`` runs
+each block's shortest bench once at the other combinations that the
+specification's ranges allow: slow and hot, fast and cold, fast and hot at
+the low supply, sf hot and fs cold. At each of these it also runs the
+low-supply row (column_pattern at 0.95 V, nominal and its 8 mismatch samples)
+and the write bench at 0.95 V. BAULK uses no kit resistor or capacitor, so
+there is no crossing of passives against transistors.
+
+Every run passed. The table below gives the main figures of each run
+(``make crossings``, schematic, with the column's five wire estimates already
+removed for its layout). The lengths figures are the worst over 8 to 64
+cells, and the column-pattern LBL time is the slowest over the nominal run
+and its 8 samples.
+
+=================== ======== ======== ======= ======== ========= ========= ======== =========
+Crossing            Keeper   Droop    Hold    64-cell  Write     Decoder   Column   Slowest
+                    charge   (%)      errors  read     (ns)      wrong     errors   LBL at
+                    (%)                       (ns)               lines     0.95 V   0.95 V (ns)
+=================== ======== ======== ======= ======== ========= ========= ======== =========
+ss, 85 C, 1.08 V    0.108    4.02     0       0.736    0.274     0         0        0.235
+ff, -20 C, 1.32 V   0.101    5.60     0       0.290    0.126     0         0        0.136
+ff, 85 C, 1.08 V    0.095    5.65     0       0.463    0.193     0         0        0.130
+sf, 85 C, 1.08 V    0.097    4.80     0       0.646    0.243     0         0        0.193
+fs, -20 C, 1.32 V   0.109    4.66     0       0.318    0.138     0         0        0.168
+=================== ======== ======== ======= ======== ========= ========= ======== =========
+
+At 0.95 V the write bench wrote both values at every crossing, in 0.25 ns to
+0.39 ns (slowest at ss, 85 C), with the write trip point at 40% to 49% of
+VDD. The decoder's standby current is highest at ff, 85 C and 1.08 V, at
+38 nA.
