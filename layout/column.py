@@ -195,9 +195,9 @@ def wordlines(total):
 
 
 def row_text(cell, row_labels, port, name, x0, y0):
-    layer, _, x, y = row_labels[port]
-    cell.shapes(cell.layout().layer(layer, 25)).insert(
-        pya.Text(name, pya.Trans(pya.Point(um(x0 + x), um(y0 + y)))))
+    for layer, _, x, y in row_labels[port]:
+        cell.shapes(cell.layout().layer(layer, 25)).insert(
+            pya.Text(name, pya.Trans(pya.Point(um(x0 + x), um(y0 + y)))))
 
 
 # ------------------------------------------------------------------

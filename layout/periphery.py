@@ -15,8 +15,9 @@ THROUGH = {"WBL": 0.45, "VSS": 1.45, "VDD": 3.55, "WBLB": 4.55}
 LBL_X = 2.50
 TRACK_WIDTH = 0.30
 
-# vertical Metal4 lines of the row
-M4 = {"KEN": 0.95, "N0": 1.975, "G": 3.025, "PCHB": 4.05}
+# vertical Metal4 lines of the row, and the gate pads of the phase lines
+M4 = {"N0": 0.95, "G": 3.025}
+PAD_X = {"KEN": 0.95, "PCHB": 4.05}
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -62,7 +63,7 @@ MIDDLE = [
 ]
 
 # phase lines on Metal3 across the pitch, in the gap below these middle slices
-PHASE_LINES = {"KEN": 3, "PCHB": 4, "LAT": 7}
+PHASE_LINES = {"PCHB": 4, "LAT": 7}
 
 
 def um(value):
@@ -142,7 +143,8 @@ class Row:
 
     def via3(self, x, y):
         self.centred("via3", x, y, 0.19, 0.19)
-        self.m4.setdefault(x, []).append(self.y(y))
+        if x in M4.values():
+            self.m4.setdefault(x, []).append(self.y(y))
 
     def m1h(self, x1, x2, y, height=0.20):
         self.box("m1", min(x1, x2), y - height / 2, max(x1, x2), y + height / 2)
@@ -260,10 +262,17 @@ def draw_end(row, index, ystart):
     draw_taps(row, ystart)
     top, _ = draw_slices(row, LBL_END + [MERGE_END[index]], ystart + 0.36 + GAP, nets)
 
-    # KEN and PCHB gates to their Metal4 lines
+    # KEN and PCHB: a phase line of their own at the first pad, Metal2 to the others
+    lines = {}
     for net in ("KEN", "PCHB"):
-        for y in at(nets, net, M4[net]):
-            row.stack(M4[net], y, "m4")
+        x = PAD_X[net]
+        pads = at(nets, net, x)
+        lines[net] = pads[0]
+        row.box("m3", 0, pads[0] - 0.15, PITCH, pads[0] + 0.15)
+        for y in pads:
+            row.stack(x, y, "m4" if len(pads) > 1 else "m3")
+        if len(pads) > 1:
+            row.box("m4", x - 0.13, pads[0] - 0.145, x + 0.13, pads[-1] + 0.145)
 
     # DK: Metal2 at 3.025 from the strip to the keeper gate
     strip = at(nets, "DK", XN)[0]
@@ -287,7 +296,7 @@ def draw_end(row, index, ystart):
                 continue
             row.m1h(x, M4[net], y)
             row.stack(M4[net], y, "m4")
-    return top
+    return top, {net: row.y(y) for net, y in lines.items()}
 
 
 def wire_middle(row, nets, lines):
@@ -309,10 +318,9 @@ def wire_middle(row, nets, lines):
         for y in heights:
             row.via1(LBL_X, y, landing=False)
 
-    # PCHB pad and KEN line to their Metal4 lines
+    # PCHB pad to its line
     for y in at(nets, "PCHB", 4.05):
-        row.stack(4.05, y, "m4")
-    row.via3(M4["KEN"], lines["KEN"])
+        row.stack(4.05, y, "m3")
 
     # LAT: inverter pad up to the line at the transmission gate, Metal2 at 4.05 to PF1
     inverter, transmission = at(nets, "LAT", 0.95)
@@ -349,7 +357,7 @@ def draw_periphery(layout):
     row = Row(layout, cell)
 
     # lower LBL end, the middle, and the upper end as the mirror of the lower
-    end_top = draw_end(row, 0, EDGE + 0.30)
+    end_top, lower = draw_end(row, 0, EDGE + 0.30)
     nets = Nets()
     middle_top, gaps = draw_slices(row, MIDDLE, end_top + GAP, nets)
     lines = {name: gaps[index] for name, index in PHASE_LINES.items()}
@@ -358,7 +366,7 @@ def draw_periphery(layout):
     wire_middle(row, nets, lines)
     height = middle_top + GAP + end_top
     row.flip = height
-    draw_end(row, 1, EDGE + 0.30)
+    _, upper = draw_end(row, 1, EDGE + 0.30)
     row.flip = None
 
     # Metal4 lines between their outermost vias
@@ -370,6 +378,10 @@ def draw_periphery(layout):
         row.box("m2", x - TRACK_WIDTH / 2, 0, x + TRACK_WIDTH / 2, height)
     row.box("nwell", 2.40, EDGE, PITCH - 0.30, height - EDGE)
 
-    labels = {name: (30, 0, PITCH / 2, y) for name, y in lines.items()}
-    labels["DOUT"] = (8, 0, PITCH / 2, at(nets, "DOUT", XN)[0])
+    # every piece of a phase line is labelled; the array joins them at its edge
+    labels = {name: [(30, 0, PITCH / 2, y)] for name, y in lines.items()}
+    for end in (lower, upper):
+        for name, y in end.items():
+            labels.setdefault(name, []).append((30, 0, PITCH / 2, y))
+    labels["DOUT"] = [(8, 0, PITCH / 2, at(nets, "DOUT", XN)[0])]
     return cell, height, labels
