@@ -7,7 +7,9 @@ baulk_macro address bits, one word each, at 25 MHz
 .include $ROOT/benches/stim/address.inc
 .param vdd=1.2
 
-.tran 0.5n 410n
+* The maximum step is 5 ns, not the 0.5 ns print step, so the quiet part of each
+* cycle takes few points. The accuracy control still sets the step at the edges.
+.tran 0.5n 410n 0 5n
 .control
 set num_threads=1
 save vdd clk xmacro.pchb dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.rwl0 xmacro.rwl1 xmacro.rwl2 xmacro.rwl3 xmacro.rwl4 xmacro.rwl5 xmacro.rwl6 xmacro.rwl7 xmacro.rwl8 xmacro.rwl9 xmacro.rwl10 xmacro.rwl11 xmacro.rwl12 xmacro.rwl13 xmacro.rwl14 xmacro.rwl15

@@ -82,45 +82,50 @@ XGWCLKN  wclk  0    gate_load_n  w={wwclkn}
 XGWCLKP  wclk  vdd  gate_load_p  w={wwclkp}  l=0.18u
 
 *-------------------------------------------------------------------------------
-* Wire estimates, 0.15 fF/um
+* Wire of the undrawn columns
 *-------------------------------------------------------------------------------
-* Word lines cross 5.0 um of Metal3 in each undrawn column. The phase lines are
-* the whole macro's.
-.param cwordline = {undrawn * 5.0 * 0.15f}
-CRWL0  rwl0   0  {cwordline}
-CWWL0  wwl0   0  {cwordline}
-CRWL1  rwl1   0  {cwordline}
-CWWL1  wwl1   0  {cwordline}
-CRWL2  rwl2   0  {cwordline}
-CWWL2  wwl2   0  {cwordline}
-CRWL3  rwl3   0  {cwordline}
-CWWL3  wwl3   0  {cwordline}
-CRWL4  rwl4   0  {cwordline}
-CWWL4  wwl4   0  {cwordline}
-CRWL5  rwl5   0  {cwordline}
-CWWL5  wwl5   0  {cwordline}
-CRWL6  rwl6   0  {cwordline}
-CWWL6  wwl6   0  {cwordline}
-CRWL7  rwl7   0  {cwordline}
-CWWL7  wwl7   0  {cwordline}
-CRWL8  rwl8   0  {cwordline}
-CWWL8  wwl8   0  {cwordline}
-CRWL9  rwl9   0  {cwordline}
-CWWL9  wwl9   0  {cwordline}
-CRWL10 rwl10  0  {cwordline}
-CWWL10 wwl10  0  {cwordline}
-CRWL11 rwl11  0  {cwordline}
-CWWL11 wwl11  0  {cwordline}
-CRWL12 rwl12  0  {cwordline}
-CWWL12 wwl12  0  {cwordline}
-CRWL13 rwl13  0  {cwordline}
-CWWL13 wwl13  0  {cwordline}
-CRWL14 rwl14  0  {cwordline}
-CWWL14 wwl14  0  {cwordline}
-CRWL15 rwl15  0  {cwordline}
-CWWL15 wwl15  0  {cwordline}
-CPCHB  pchb   0  9f
-CKEN   ken    0  9f
-CLAT   lat    0  9f
+* Each undrawn column carries the wire of the extracted critical column (signoff
+* extract of baulk_column, capacitance to all nets). The fixed caps are the
+* wiring from the timing and replica blocks to the array.
+.param crwl  = {undrawn * 1.80f}
+.param cwwl  = {undrawn * 2.20f}
+.param cpchb = {undrawn * 5.08f + 9f}
+.param cken  = {undrawn * 2.44f + 9f}
+.param clat  = {undrawn * 4.05f + 9f}
+CRWL0  rwl0   0  {crwl}
+CWWL0  wwl0   0  {cwwl}
+CRWL1  rwl1   0  {crwl}
+CWWL1  wwl1   0  {cwwl}
+CRWL2  rwl2   0  {crwl}
+CWWL2  wwl2   0  {cwwl}
+CRWL3  rwl3   0  {crwl}
+CWWL3  wwl3   0  {cwwl}
+CRWL4  rwl4   0  {crwl}
+CWWL4  wwl4   0  {cwwl}
+CRWL5  rwl5   0  {crwl}
+CWWL5  wwl5   0  {cwwl}
+CRWL6  rwl6   0  {crwl}
+CWWL6  wwl6   0  {cwwl}
+CRWL7  rwl7   0  {crwl}
+CWWL7  wwl7   0  {cwwl}
+CRWL8  rwl8   0  {crwl}
+CWWL8  wwl8   0  {cwwl}
+CRWL9  rwl9   0  {crwl}
+CWWL9  wwl9   0  {cwwl}
+CRWL10 rwl10  0  {crwl}
+CWWL10 wwl10  0  {cwwl}
+CRWL11 rwl11  0  {crwl}
+CWWL11 wwl11  0  {cwwl}
+CRWL12 rwl12  0  {crwl}
+CWWL12 wwl12  0  {cwwl}
+CRWL13 rwl13  0  {crwl}
+CWWL13 wwl13  0  {cwwl}
+CRWL14 rwl14  0  {crwl}
+CWWL14 wwl14  0  {cwwl}
+CRWL15 rwl15  0  {crwl}
+CWWL15 wwl15  0  {cwwl}
+CPCHB  pchb   0  {cpchb}
+CKEN   ken    0  {cken}
+CLAT   lat    0  {clat}
 CRCLK  rclk   0  4f
 CWCLK  wclk   0  9f

@@ -45,39 +45,39 @@ XREPLICA  rclk pchb ken lat wloff vdd 0        baulk_replica
 XRDEC  low low low low rclk
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0  baulk_decoder
 
-* the rest of a 16-column macro as gate loads and wire
+* the rest of a 16-column macro as gate loads, and the wordline wire of 16 extracted columns
 XLRWL0  0  rwl0  0  0  sg13_lv_nmos  w=2.10u  l=0.13u  ad=0.714p  as=0.714p  pd=4.88u  ps=4.88u  $ 7 more access gates
-CRWL0   rwl0  0  7.2f
+CRWL0   rwl0  0  28.8f
 XLRWL1  0  rwl1  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL1   rwl1  0  7.2f
+CRWL1   rwl1  0  28.8f
 XLRWL2  0  rwl2  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL2   rwl2  0  7.2f
+CRWL2   rwl2  0  28.8f
 XLRWL3  0  rwl3  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL3   rwl3  0  7.2f
+CRWL3   rwl3  0  28.8f
 XLRWL4  0  rwl4  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL4   rwl4  0  7.2f
+CRWL4   rwl4  0  28.8f
 XLRWL5  0  rwl5  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL5   rwl5  0  7.2f
+CRWL5   rwl5  0  28.8f
 XLRWL6  0  rwl6  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL6   rwl6  0  7.2f
+CRWL6   rwl6  0  28.8f
 XLRWL7  0  rwl7  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL7   rwl7  0  7.2f
+CRWL7   rwl7  0  28.8f
 XLRWL8  0  rwl8  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL8   rwl8  0  7.2f
+CRWL8   rwl8  0  28.8f
 XLRWL9  0  rwl9  0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL9   rwl9  0  7.2f
+CRWL9   rwl9  0  28.8f
 XLRWL10 0  rwl10 0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL10  rwl10 0  7.2f
+CRWL10  rwl10 0  28.8f
 XLRWL11 0  rwl11 0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL11  rwl11 0  7.2f
+CRWL11  rwl11 0  28.8f
 XLRWL12 0  rwl12 0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL12  rwl12 0  7.2f
+CRWL12  rwl12 0  28.8f
 XLRWL13 0  rwl13 0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL13  rwl13 0  7.2f
+CRWL13  rwl13 0  28.8f
 XLRWL14 0  rwl14 0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL14  rwl14 0  7.2f
+CRWL14  rwl14 0  28.8f
 XLRWL15 0  rwl15 0  0  sg13_lv_nmos  w=4.80u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CRWL15  rwl15 0  7.2f
+CRWL15  rwl15 0  28.8f
 XLPCHB  vdd  pchb  vdd  vdd  sg13_lv_pmos  w=18.5u  l=0.13u  ad=6.29p  as=6.29p  pd=37.7u  ps=37.7u  $ 23 more keepers and 7 more latches
 XLKENP  vdd  ken   vdd  vdd  sg13_lv_pmos  w=3.45u  l=0.13u  ad=1.173p  as=1.173p  pd=7.58u  ps=7.58u
 XLKENN  0    ken   0    0    sg13_lv_nmos  w=3.45u  l=0.13u  ad=1.173p  as=1.173p  pd=7.58u  ps=7.58u
@@ -96,7 +96,7 @@ VB_d8  vddb_d8  0  {vdd}
 XKEEP_d8  lbl_d8  pchb  ken  vddb_d8  vdd  0  baulk_lbl_keeper
 XSEL_d8  0  rwl0  0  0  lbl_d8  0  vdd  0  baulk_bitcell
 XU7_d8  lbl_d8  vdd  0  load7
-CLBL_d8  lbl_d8  0  2.9f  $ 8 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_d8  lbl_d8  0  6.9f  $ 8 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_d8  lbl_d8  vdd  gbl_d8  vdd  0  baulk_merge
 XLATCH_d8  gbl_d8  pchb  lat  dout_d8  vdd  0  baulk_gbl_latch
 CGBL_d8  gbl_d8  0  5.8f
@@ -109,7 +109,7 @@ XKEEP_d16  lbl_d16  pchb  ken  vddb_d16  vdd  0  baulk_lbl_keeper
 XSEL_d16  0  rwl0  0  0  lbl_d16  0  vdd  0  baulk_bitcell
 XU7_d16  lbl_d16  vdd  0  load7
 XU8_0_d16  lbl_d16  vdd  0  load8
-CLBL_d16  lbl_d16  0  5.1f  $ 16 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_d16  lbl_d16  0  11.7f  $ 16 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_d16  lbl_d16  vdd  gbl_d16  vdd  0  baulk_merge
 XLATCH_d16  gbl_d16  pchb  lat  dout_d16  vdd  0  baulk_gbl_latch
 CGBL_d16  gbl_d16  0  5.8f
@@ -124,7 +124,7 @@ XU7_d32  lbl_d32  vdd  0  load7
 XU8_0_d32  lbl_d32  vdd  0  load8
 XU8_1_d32  lbl_d32  vdd  0  load8
 XU8_2_d32  lbl_d32  vdd  0  load8
-CLBL_d32  lbl_d32  0  9.4f  $ 32 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_d32  lbl_d32  0  21.3f  $ 32 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_d32  lbl_d32  vdd  gbl_d32  vdd  0  baulk_merge
 XLATCH_d32  gbl_d32  pchb  lat  dout_d32  vdd  0  baulk_gbl_latch
 CGBL_d32  gbl_d32  0  5.8f
@@ -143,7 +143,7 @@ XU8_3_d64  lbl_d64  vdd  0  load8
 XU8_4_d64  lbl_d64  vdd  0  load8
 XU8_5_d64  lbl_d64  vdd  0  load8
 XU8_6_d64  lbl_d64  vdd  0  load8
-CLBL_d64  lbl_d64  0  18.0f  $ 64 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_d64  lbl_d64  0  40.5f  $ 64 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_d64  lbl_d64  vdd  gbl_d64  vdd  0  baulk_merge
 XLATCH_d64  gbl_d64  pchb  lat  dout_d64  vdd  0  baulk_gbl_latch
 CGBL_d64  gbl_d64  0  5.8f
@@ -162,7 +162,7 @@ XU8_3_w64  lbl_w64  vdd  0  load8
 XU8_4_w64  lbl_w64  vdd  0  load8
 XU8_5_w64  lbl_w64  vdd  0  load8
 XU8_6_w64  lbl_w64  vdd  0  load8
-CLBL_w64  lbl_w64  0  18.0f  $ 64 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_w64  lbl_w64  0  40.5f  $ 64 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_w64  lbl_w64  vdd  gbl_w64  vdd  0  baulk_merge
 XLATCH_w64  gbl_w64  pchb  lat  dout_w64  vdd  0  baulk_gbl_latch
 CGBL_w64  gbl_w64  0  5.8f
@@ -174,7 +174,7 @@ VB_h8  vddb_h8  0  {vdd}
 XKEEP_h8  lbl_h8  pchb  ken  vddb_h8  vdd  0  baulk_lbl_keeper
 XSEL_h8  0  rwl0  0  0  lbl_h8  0  vdd  0  baulk_bitcell
 XU7_h8  lbl_h8  vdd  0  load7
-CLBL_h8  lbl_h8  0  2.9f  $ 8 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_h8  lbl_h8  0  6.9f  $ 8 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_h8  lbl_h8  vdd  gbl_h8  vdd  0  baulk_merge
 XLATCH_h8  gbl_h8  pchb  lat  dout_h8  vdd  0  baulk_gbl_latch
 CGBL_h8  gbl_h8  0  5.8f
@@ -187,7 +187,7 @@ XKEEP_h16  lbl_h16  pchb  ken  vddb_h16  vdd  0  baulk_lbl_keeper
 XSEL_h16  0  rwl0  0  0  lbl_h16  0  vdd  0  baulk_bitcell
 XU7_h16  lbl_h16  vdd  0  load7
 XU8_0_h16  lbl_h16  vdd  0  load8
-CLBL_h16  lbl_h16  0  5.1f  $ 16 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_h16  lbl_h16  0  11.7f  $ 16 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_h16  lbl_h16  vdd  gbl_h16  vdd  0  baulk_merge
 XLATCH_h16  gbl_h16  pchb  lat  dout_h16  vdd  0  baulk_gbl_latch
 CGBL_h16  gbl_h16  0  5.8f
@@ -202,7 +202,7 @@ XU7_h32  lbl_h32  vdd  0  load7
 XU8_0_h32  lbl_h32  vdd  0  load8
 XU8_1_h32  lbl_h32  vdd  0  load8
 XU8_2_h32  lbl_h32  vdd  0  load8
-CLBL_h32  lbl_h32  0  9.4f  $ 32 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_h32  lbl_h32  0  21.3f  $ 32 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_h32  lbl_h32  vdd  gbl_h32  vdd  0  baulk_merge
 XLATCH_h32  gbl_h32  pchb  lat  dout_h32  vdd  0  baulk_gbl_latch
 CGBL_h32  gbl_h32  0  5.8f
@@ -221,7 +221,7 @@ XU8_3_h64  lbl_h64  vdd  0  load8
 XU8_4_h64  lbl_h64  vdd  0  load8
 XU8_5_h64  lbl_h64  vdd  0  load8
 XU8_6_h64  lbl_h64  vdd  0  load8
-CLBL_h64  lbl_h64  0  18.0f  $ 64 cells of 1.8 um plus 5 um at 0.15 fF/um
+CLBL_h64  lbl_h64  0  40.5f  $ 64 cells of 2.48 um and the keeper end, 0.24 fF/um as extracted
 XMERGE_h64  lbl_h64  vdd  gbl_h64  vdd  0  baulk_merge
 XLATCH_h64  gbl_h64  pchb  lat  dout_h64  vdd  0  baulk_gbl_latch
 CGBL_h64  gbl_h64  0  5.8f

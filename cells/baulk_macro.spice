@@ -118,40 +118,6 @@ XWRITE15  DIN15 WCLK WBL15 WBLB15 VDD VSS  baulk_write_driver
 *-------------------------------------------------------------------------------
 * Wire estimates, 0.15 fF/um
 *-------------------------------------------------------------------------------
-* wordlines cross 16 columns of 3.0 um
-CRWL0  RWL0  VSS  7.2f
-CWWL0  WWL0  VSS  7.2f
-CRWL1  RWL1  VSS  7.2f
-CWWL1  WWL1  VSS  7.2f
-CRWL2  RWL2  VSS  7.2f
-CWWL2  WWL2  VSS  7.2f
-CRWL3  RWL3  VSS  7.2f
-CWWL3  WWL3  VSS  7.2f
-CRWL4  RWL4  VSS  7.2f
-CWWL4  WWL4  VSS  7.2f
-CRWL5  RWL5  VSS  7.2f
-CWWL5  WWL5  VSS  7.2f
-CRWL6  RWL6  VSS  7.2f
-CWWL6  WWL6  VSS  7.2f
-CRWL7  RWL7  VSS  7.2f
-CWWL7  WWL7  VSS  7.2f
-CRWL8  RWL8  VSS  7.2f
-CWWL8  WWL8  VSS  7.2f
-CRWL9  RWL9  VSS  7.2f
-CWWL9  WWL9  VSS  7.2f
-CRWL10 RWL10 VSS  7.2f
-CWWL10 WWL10 VSS  7.2f
-CRWL11 RWL11 VSS  7.2f
-CWWL11 WWL11 VSS  7.2f
-CRWL12 RWL12 VSS  7.2f
-CWWL12 WWL12 VSS  7.2f
-CRWL13 RWL13 VSS  7.2f
-CWWL13 WWL13 VSS  7.2f
-CRWL14 RWL14 VSS  7.2f
-CWWL14 WWL14 VSS  7.2f
-CRWL15 RWL15 VSS  7.2f
-CWWL15 WWL15 VSS  7.2f
-
 * phase lines cross the array and the periphery, about 60 um
 CPCHB  PCHB  VSS  9f
 CKEN   KEN   VSS  9f

@@ -405,6 +405,28 @@ in every run at the five corners at 0.95 V with 8 samples and at tt and
 (schematic). The pattern writes every word before it reads it, so no
 checked read depends on the start state.
 
+6.7 DRC of the first periphery row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first draft of the periphery row had 35 errors in the kit's KLayout deck.
+In 34 of them the horizontal gate line stopped at the centre of its contact
+leg, which left a poly step 0.065 um wide at the corner (Gat.a). The gate
+line now runs across the whole leg. The last one was two Metal3 landings of
+G stacks 0.17 um apart (M3.b). The landings are now 0.60 um tall, so that
+stacks in adjacent rows merge. The row then had no error and matched its
+schematic in LVS.
+
+6.8 Read energy of the first drawn column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the first drawn column in all 16 places the read energy rose from
+2.08 pJ on the schematic to 2.96 pJ, against the 3 pJ limit (energy, tt,
+extracted column). Each column added about 37 fF of wire on nets that switch
+in every read, most of it on PCHB and KEN, whose Metal4 ties ran the length of
+the periphery row. The phase lines were split into pieces joined at the array
+edge (section 8.1), and the energy fell to 2.73 pJ (energy, tt, extracted
+column).
+
 7 Crossings
 -----------
 
@@ -439,3 +461,76 @@ At 0.95 V the write bench wrote both values at every crossing, in 0.25 ns to
 0.39 ns (slowest at ss, 85 C), with the write trip point at 40% to 49% of
 VDD. The decoder's standby current is highest at ff, 85 C and 1.08 V, at
 38 nA.
+
+8 Drawn column
+--------------
+
+8.1 Floorplan
+~~~~~~~~~~~~~
+
+The critical column is drawn by ``layout/column.py`` with klayout.db and
+written to ``build/gds`` by ``make layout``. It is 5.00 um wide and 87.6 um
+tall (438 um²). The 8T cell is drawn once, 5.00 um by 2.48 um, and placed in
+mirrored pairs, eight below and eight above the periphery row. Each cell
+ties its substrate on the VSS side and its well on the VDD side. Five Metal2
+tracks run the full height: WBL, VSS, LBL, VDD and WBLB. Wordlines are
+horizontal Metal3.
+
+Each LBL runs on the middle track between the VSS and VDD tracks, so no
+write bitline and no neighbouring LBL runs beside it. Both LBLs are drawn
+alike, because the upper half of the periphery row is the mirror of the
+lower.
+
+The periphery row is 45 um tall. Its transistors are kit PCells placed one at
+a time with the gate horizontal, NMOS under the VSS track and PMOS under the
+VDD track, so a source reaches its supply through one via. Each slice holds
+one NMOS, one PMOS or an inverter pair, and its gate contact sits in the
+0.8 um gap below it. From the edge inwards each end holds the taps, the KEN
+inverter, the keeper gate, MR, MK, MP and one input of the NAND. The middle
+holds the GBL pull-down, the GBL precharge and half keeper, the latch and the
+DOUT driver, with taps between them. The NAND output G and the node between
+its two NMOS run on Metal4 between the ends. Every wire is placed by the
+script at a fixed track.
+
+The phase lines are Metal3 lines across the pitch, which abut in the array:
+KEN once at each LBL end, PCHB once at each end and once in the middle, and
+LAT once in the middle. The array joins the pieces of KEN and PCHB at its
+edge, so both configurations list them as joined ports. A first version
+tied the pieces inside the column with Metal4 lines along the row, which
+put 7.0 fF on PCHB and 6.1 fF on KEN in each column and 1.5 fF from PCHB into
+G. With the pieces, PCHB carries 5.1 fF, KEN 2.4 fF and G 3.8 fF, and the
+read energy at tt fell from 2.96 pJ to 2.73 pJ and the access time at ss,
+-20 C from 3.82 ns to 3.73 ns (energy and read_access, extracted column,
+runs before and after the change).
+
+8.2 Checks
+~~~~~~~~~~
+
+Both the column and the tile have no error in the kit's KLayout deck and
+match their schematics in LVS (``signoff run signoff/column.toml``). The
+column has 166 transistors and 798 extracted capacitors. The planted fault
+open_rbl_contact removes the contact of the read access drain from the cell
+and fails LVS.
+
+The table below gives the extracted wire capacitance of the main nets of one
+column, to all other nets (``signoff extract``, capacitance only).
+
+============= ============ ========================================
+Net           Wire (fF)    Largest parts
+============= ============ ========================================
+LBL0, LBL1    6.9          2.4 to VSS, 2.3 to VDD
+G (NAND)      3.8          1.3 to VDD, 1.2 to VSS
+GBL           2.9          1.4 to VDD
+PCHB          5.1          1.9 to VDD, 1.3 to VSS
+KEN           2.4          1.1 to VSS
+LAT           4.1          1.2 to VDD, 1.2 to VSS
+WBL           16.2         8.1 to VSS
+RWL (each)    1.8          0.7 to its WWL
+WWL (each)    2.2
+============= ============ ========================================
+
+The benches that hold one drawn column (column_pattern and column_read) give
+each of the 15 undrawn columns this wordline and phase-line wire, and the
+lengths bench, which holds no drawn column, gives each read wordline the
+wire of 16 columns (28.8 fF) and its LBLs 0.24 fF for each micrometre of
+track (6.9 fF at 8 cells, 40.5 fF at 64).

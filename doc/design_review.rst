@@ -10,9 +10,11 @@ BAULK design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand and
 reported each fault with its failing case. A second review of the plan added
-two cases (A1 and A2). Each row of the table below gives the failing case,
-its severity, the fix now in the design (or the reason for none) and the test
-or run that covers it. A test marked pending is not built yet and is listed in
+two cases (A1 and A2), and a review of the first landing added R9 to R13.
+Each row of the table below gives the failing case, its severity, the fix
+now in the design (or the reason for none) and the test or run that covers
+it. R11 and R12 concern the Python model, which is not built yet, and are
+not in the table. A test marked pending is not built yet and is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -94,22 +96,54 @@ or run that covers it. A test marked pending is not built yet and is listed in
      - Both ports work in every cycle, and each bench's time limit comes
        from a timed run.
      - Run times in section 5 of ``doc/design_notes.rst``.
+   * - R9
+     - The CI budget summed to 208 CPU minutes against 200, and measured
+       runs were longer still, about 270 CPU minutes, with no line for the
+       address row, the coupling row or the faults' reruns.
+     - high
+     - Every run that ``.ci/run`` makes is timed and listed. The column
+       pattern runs 33 cycles, the address row runs at tt alone, and a
+       solver setting stands only after a side-by-side at all five
+       corners.
+     - CPU table and clean-clone wall time in section 5 of
+       ``doc/design_notes.rst``.
+   * - R10
+     - One extracted column holds no neighbouring LBL, so no bench sees
+       column-to-column coupling into a floating LBL.
+     - high
+     - Each LBL runs between the VSS and VDD tracks, away from the write
+       bitlines and the neighbours. ``make layout`` also draws a
+       three-column tile, checked by DRC and LVS.
+     - ``lbl_coupling`` on the extracted tile at every corner (row
+       lbl_coupling), printing the extracted capacitance from the middle
+       LBL to each neighbour's LBL and to its own write bitlines.
+   * - R13
+     - Checkerboard data puts equal data in words k and k+8, so a decoder
+       that ignores A3 passes the address bench. (The self-test half of
+       the case belongs to the controller, which is not built yet.)
+     - medium
+     - The address bench writes words 0, 1, 2, 4 and 8 with their own data
+       (0x0000, 0x1111, 0x2222, 0x4444, 0x8888) before any read, then
+       reads them back.
+     - Planted fault decoder_ignores_a3 fails the address row (faults of
+       the sign-off run). The self-test half is pending.
    * - A1
      - A decoder that ignores an address bit passes a pattern that writes
        word k and reads word k-1, because words k and k+8 hold equal data.
      - high
-     - The pattern writes the checkerboard, then writes the inverse to word
-       k while reading word k+1 for its old data, then reads every word
-       back.
-     - ``macro_pattern`` and ``column_pattern`` use that order. Planted
-       fault decoder_ignores_a3 fails function_typ with 128 wrong bits
-       (faults of the sign-off run).
+     - The macro pattern writes the checkerboard, then writes the inverse
+       to word k while reading word k+1 for its old data, then reads every
+       word back. The column pattern writes and reads each cell at both
+       values in 33 cycles.
+     - ``macro_pattern`` uses that order. Planted fault
+       decoder_ignores_a3 fails the address row (R13).
    * - A2
      - A floating LBL held high until KEN rises can be pulled down by a
        falling write bitline or a neighbouring LBL, and no bench measures
        the dip.
      - medium
-     - None yet. The coupling needs the drawn column.
-     - Pending: dip of a held LBL with WBL falling and with WBLB falling,
-       and with falling neighbour LBLs through the extracted coupling,
-       failing above 20% of VDD.
+     - Shielded LBL tracks, as in R10.
+     - ``lbl_coupling`` on the extracted tile at every corner: the middle
+       column holds 0 while both neighbours read 1, with a same-cycle
+       write to another word of the middle column (0 after 1 and 1 after
+       0), failing above 20% of VDD.
