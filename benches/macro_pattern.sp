@@ -9,6 +9,9 @@ baulk_macro checkerboard and inverse at 25 MHz
 
 * The maximum step is 5 ns, not the 0.5 ns print step, so the quiet part of each
 * cycle takes few points. The accuracy control still sets the step at the edges.
+* Relative tolerance 3e-4: with the extracted column at sf the default stops with
+* timestep too small in the timing block 0.79 ns into the run.
+.option reltol=3e-4
 .tran 0.5n 1930n 0 5n
 .control
 set num_threads=1

@@ -222,6 +222,9 @@ def standby_file():
                 "xcheck": [checkerboard(k) for k in range(WORDS)]}
     level = ["0", "{vdd}"]
 
+    # The macro's columns are the extracted column, whose cell nodes are xcellK_q
+    # and xcellK_qb. Names are mapped to the extraction only at the deck's own
+    # level, not inside the macro.
     lines = banner("standby_ic.inc", "*")
     for instance, words in contents.items():
         lines += ["", f"* {instance} cells"]
@@ -229,7 +232,7 @@ def standby_file():
             for b in range(BITS):
                 bit = data >> b & 1
                 node = f"{instance}.xcol{b}.xcell{k}"
-                lines.append(f".ic v({node}.q)={level[bit]} v({node}.qb)={level[1 - bit]}")
+                lines.append(f".ic v({node}_q)={level[bit]} v({node}_qb)={level[1 - bit]}")
 
         # write bitlines hold the last word written
         lines.append(f"* {instance} write bitlines")

@@ -245,54 +245,54 @@ CCHECK_LOAD15  check_dout15  0 10f
 *-------------------------------------------------------------------------------
 * Every latch holds word 0, as after a read of it. The operating point can
 * otherwise leave a latch at its metastable point.
-.ic v(xones.xcol0.xlatch.s)={vdd}
-.ic v(xones.xcol1.xlatch.s)={vdd}
-.ic v(xones.xcol2.xlatch.s)={vdd}
-.ic v(xones.xcol3.xlatch.s)={vdd}
-.ic v(xones.xcol4.xlatch.s)={vdd}
-.ic v(xones.xcol5.xlatch.s)={vdd}
-.ic v(xones.xcol6.xlatch.s)={vdd}
-.ic v(xones.xcol7.xlatch.s)={vdd}
-.ic v(xones.xcol8.xlatch.s)={vdd}
-.ic v(xones.xcol9.xlatch.s)={vdd}
-.ic v(xones.xcol10.xlatch.s)={vdd}
-.ic v(xones.xcol11.xlatch.s)={vdd}
-.ic v(xones.xcol12.xlatch.s)={vdd}
-.ic v(xones.xcol13.xlatch.s)={vdd}
-.ic v(xones.xcol14.xlatch.s)={vdd}
-.ic v(xones.xcol15.xlatch.s)={vdd}
-.ic v(xzeros.xcol0.xlatch.s)=0
-.ic v(xzeros.xcol1.xlatch.s)=0
-.ic v(xzeros.xcol2.xlatch.s)=0
-.ic v(xzeros.xcol3.xlatch.s)=0
-.ic v(xzeros.xcol4.xlatch.s)=0
-.ic v(xzeros.xcol5.xlatch.s)=0
-.ic v(xzeros.xcol6.xlatch.s)=0
-.ic v(xzeros.xcol7.xlatch.s)=0
-.ic v(xzeros.xcol8.xlatch.s)=0
-.ic v(xzeros.xcol9.xlatch.s)=0
-.ic v(xzeros.xcol10.xlatch.s)=0
-.ic v(xzeros.xcol11.xlatch.s)=0
-.ic v(xzeros.xcol12.xlatch.s)=0
-.ic v(xzeros.xcol13.xlatch.s)=0
-.ic v(xzeros.xcol14.xlatch.s)=0
-.ic v(xzeros.xcol15.xlatch.s)=0
-.ic v(xcheck.xcol0.xlatch.s)={vdd}
-.ic v(xcheck.xcol1.xlatch.s)=0
-.ic v(xcheck.xcol2.xlatch.s)={vdd}
-.ic v(xcheck.xcol3.xlatch.s)=0
-.ic v(xcheck.xcol4.xlatch.s)={vdd}
-.ic v(xcheck.xcol5.xlatch.s)=0
-.ic v(xcheck.xcol6.xlatch.s)={vdd}
-.ic v(xcheck.xcol7.xlatch.s)=0
-.ic v(xcheck.xcol8.xlatch.s)={vdd}
-.ic v(xcheck.xcol9.xlatch.s)=0
-.ic v(xcheck.xcol10.xlatch.s)={vdd}
-.ic v(xcheck.xcol11.xlatch.s)=0
-.ic v(xcheck.xcol12.xlatch.s)={vdd}
-.ic v(xcheck.xcol13.xlatch.s)=0
-.ic v(xcheck.xcol14.xlatch.s)={vdd}
-.ic v(xcheck.xcol15.xlatch.s)=0
+.ic v(xones.xcol0.xlatch_s)={vdd}
+.ic v(xones.xcol1.xlatch_s)={vdd}
+.ic v(xones.xcol2.xlatch_s)={vdd}
+.ic v(xones.xcol3.xlatch_s)={vdd}
+.ic v(xones.xcol4.xlatch_s)={vdd}
+.ic v(xones.xcol5.xlatch_s)={vdd}
+.ic v(xones.xcol6.xlatch_s)={vdd}
+.ic v(xones.xcol7.xlatch_s)={vdd}
+.ic v(xones.xcol8.xlatch_s)={vdd}
+.ic v(xones.xcol9.xlatch_s)={vdd}
+.ic v(xones.xcol10.xlatch_s)={vdd}
+.ic v(xones.xcol11.xlatch_s)={vdd}
+.ic v(xones.xcol12.xlatch_s)={vdd}
+.ic v(xones.xcol13.xlatch_s)={vdd}
+.ic v(xones.xcol14.xlatch_s)={vdd}
+.ic v(xones.xcol15.xlatch_s)={vdd}
+.ic v(xzeros.xcol0.xlatch_s)=0
+.ic v(xzeros.xcol1.xlatch_s)=0
+.ic v(xzeros.xcol2.xlatch_s)=0
+.ic v(xzeros.xcol3.xlatch_s)=0
+.ic v(xzeros.xcol4.xlatch_s)=0
+.ic v(xzeros.xcol5.xlatch_s)=0
+.ic v(xzeros.xcol6.xlatch_s)=0
+.ic v(xzeros.xcol7.xlatch_s)=0
+.ic v(xzeros.xcol8.xlatch_s)=0
+.ic v(xzeros.xcol9.xlatch_s)=0
+.ic v(xzeros.xcol10.xlatch_s)=0
+.ic v(xzeros.xcol11.xlatch_s)=0
+.ic v(xzeros.xcol12.xlatch_s)=0
+.ic v(xzeros.xcol13.xlatch_s)=0
+.ic v(xzeros.xcol14.xlatch_s)=0
+.ic v(xzeros.xcol15.xlatch_s)=0
+.ic v(xcheck.xcol0.xlatch_s)={vdd}
+.ic v(xcheck.xcol1.xlatch_s)=0
+.ic v(xcheck.xcol2.xlatch_s)={vdd}
+.ic v(xcheck.xcol3.xlatch_s)=0
+.ic v(xcheck.xcol4.xlatch_s)={vdd}
+.ic v(xcheck.xcol5.xlatch_s)=0
+.ic v(xcheck.xcol6.xlatch_s)={vdd}
+.ic v(xcheck.xcol7.xlatch_s)=0
+.ic v(xcheck.xcol8.xlatch_s)={vdd}
+.ic v(xcheck.xcol9.xlatch_s)=0
+.ic v(xcheck.xcol10.xlatch_s)={vdd}
+.ic v(xcheck.xcol11.xlatch_s)=0
+.ic v(xcheck.xcol12.xlatch_s)={vdd}
+.ic v(xcheck.xcol13.xlatch_s)=0
+.ic v(xcheck.xcol14.xlatch_s)={vdd}
+.ic v(xcheck.xcol15.xlatch_s)=0
 
 *-------------------------------------------------------------------------------
 * Block copies in standby
@@ -348,8 +348,8 @@ save vones#branch vzeros#branch vcheck#branch
 save vbitcell#branch vbitzero#branch vdecoder#branch vlbl_keeper#branch vmerge#branch
 save vgbl_latch#branch vwrite_driver#branch vtiming#branch vreplica#branch
 save xones.pchb xzeros.pchb xcheck.pchb ones_dout0 zeros_dout0 check_dout0 check_dout1
-save xones.xcol0.xcell0.q xones.xcol15.xcell15.q xzeros.xcol0.xcell0.q xzeros.xcol15.xcell15.q
-save xcheck.xcol0.xcell0.q xcheck.xcol1.xcell0.q xcheck.xcol15.xcell15.q
+save xones.xcol0.xcell0_q xones.xcol15.xcell15_q xzeros.xcol0.xcell0_q xzeros.xcol15.xcell15_q
+save xcheck.xcol0.xcell0_q xcheck.xcol1.xcell0_q xcheck.xcol15.xcell15_q
 save xbitcell.q xbitzero.q xgbl_latch.s vdd_ones
 run
 
@@ -366,14 +366,14 @@ let early_to = 5.9u
 * their data. A node that can't be read counts as wrong.
 let half = 0.5 * v(vdd_ones)[0]
 let state_errors = 0
-foreach node xones.pchb xzeros.pchb xcheck.pchb xzeros.xcol0.xcell0.q xzeros.xcol15.xcell15.q xcheck.xcol1.xcell0.q zeros_dout0 check_dout1 xbitzero.q
+foreach node xones.pchb xzeros.pchb xcheck.pchb xzeros.xcol0.xcell0_q xzeros.xcol15.xcell15_q xcheck.xcol1.xcell0_q zeros_dout0 check_dout1 xbitzero.q
   let level = -100
   meas tran level find v($node) at=$&late_to
   if (level < -50) | (level > half)
     let state_errors = state_errors + 1
   end
 end
-foreach node xones.xcol0.xcell0.q xones.xcol15.xcell15.q xcheck.xcol0.xcell0.q xcheck.xcol15.xcell15.q ones_dout0 check_dout0 xbitcell.q xgbl_latch.s
+foreach node xones.xcol0.xcell0_q xones.xcol15.xcell15_q xcheck.xcol0.xcell0_q xcheck.xcol15.xcell15_q ones_dout0 check_dout0 xbitcell.q xgbl_latch.s
   let level = -100
   meas tran level find v($node) at=$&late_to
   if (level < -50) | (level < half)

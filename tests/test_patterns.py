@@ -222,10 +222,10 @@ def test_read_access_and_energy_records():
 def test_standby_initial_conditions():
     lines = FILES["standby_ic.inc"].splitlines()
     assert len([line for line in lines if line.startswith(".ic")]) == 3 * (256 + 16)
-    assert ".ic v(xones.xcol15.xcell3.q)={vdd} v(xones.xcol15.xcell3.qb)=0" in lines
-    assert ".ic v(xzeros.xcol15.xcell3.q)=0 v(xzeros.xcol15.xcell3.qb)={vdd}" in lines
-    assert ".ic v(xcheck.xcol0.xcell0.q)={vdd} v(xcheck.xcol0.xcell0.qb)=0" in lines
-    assert ".ic v(xcheck.xcol0.xcell1.q)=0 v(xcheck.xcol0.xcell1.qb)={vdd}" in lines
+    assert ".ic v(xones.xcol15.xcell3_q)={vdd} v(xones.xcol15.xcell3_qb)=0" in lines
+    assert ".ic v(xzeros.xcol15.xcell3_q)=0 v(xzeros.xcol15.xcell3_qb)={vdd}" in lines
+    assert ".ic v(xcheck.xcol0.xcell0_q)={vdd} v(xcheck.xcol0.xcell0_qb)=0" in lines
+    assert ".ic v(xcheck.xcol0.xcell1_q)=0 v(xcheck.xcol0.xcell1_qb)={vdd}" in lines
     assert ".ic v(xcheck.wbl0)=0 v(xcheck.wblb0)={vdd}" in lines      # word 15 is 0xAAAA
     assert ".ic v(xcheck.wbl1)={vdd} v(xcheck.wblb1)=0" in lines
     assert ".ic v(xones.wbl7)={vdd} v(xones.wblb7)=0" in lines
