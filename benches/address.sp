@@ -7,8 +7,9 @@ baulk_macro address bits, one word each, at 25 MHz
 .include $ROOT/benches/stim/address.inc
 .param vdd=1.2
 
-* The maximum step is 5 ns, not the 0.5 ns print step, so the quiet part of each
-* cycle takes few points. The accuracy control still sets the step at the edges.
+* Maximum step 5 ns in place of the 0.5 ns print step. Against 0.5 ns it changed
+* no error count at tt, with and without the decoder fault, and took 17% to 24%
+* less time (schematic column, doc/design_notes.rst, section 5).
 .tran 0.5n 410n 0 5n
 .control
 set num_threads=1

@@ -51,10 +51,11 @@ CLOAD15  dout15  0       10f
 .ic v(xcol.xcell15.q)=0
 .ic v(wbl15)=0 v(wblb15)=0
 
-* Relative tolerance 3e-4. Against 1e-4 it moved the LBL delay by at most 1.2%
-* at the five corners at 0.95 V, with the same error counts, in three quarters
-* of the time. The default 1e-3 moved it by up to 4.4% and once stopped with
-* timestep too small at ss, 0.95 V (doc/design_notes.rst, section 5).
+* Relative tolerance 3e-4. Against 1e-4 it moved the LBL delay by at most 1.1%
+* at the five corners at 0.95 V and in the 8 samples at sf, with the same error
+* counts, in 0.65 to 0.78 of the time. The default 1e-3 moved it by up to 4.6%
+* and stopped with timestep too small in one sample at sf (schematic column,
+* doc/design_notes.rst, section 5).
 .option reltol=3e-4
 .tran 2n 3310n
 .control

@@ -7,8 +7,9 @@ baulk_macro checkerboard and inverse at 25 MHz
 .include $ROOT/benches/stim/macro_pattern.inc
 .param vdd=1.2
 
-* The maximum step is 5 ns, not the 0.5 ns print step, so the quiet part of each
-* cycle takes few points. The accuracy control still sets the step at the edges.
+* Maximum step 5 ns in place of the 0.5 ns print step. Against 0.5 ns it changed
+* no error count at the five corners and took 15% to 19% less time (schematic
+* column, default tolerance, doc/design_notes.rst, section 5).
 * Relative tolerance 3e-4: with the extracted column at sf the default stops with
 * timestep too small in the timing block 0.79 ns into the run.
 .option reltol=3e-4

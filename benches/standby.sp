@@ -338,9 +338,12 @@ XREPLICA       0  0  replica_ken  replica_lat  replica_wloff  vdd_replica  0  ba
 * Transient
 *-------------------------------------------------------------------------------
 * Released write bitlines and stack nodes settle over microseconds, so the
-* current is the mean of the last 100 ns of a 6 us run. The operating point
-* is not used, because the .ic clamps carry part of its supply current.
-.tran 1n 6u 0 10n
+* current is the mean of the last 100 ns of a 6 us run. The operating point,
+* whose .ic clamps carry part of the supply current, is skipped (uic), because
+* with three macros of extracted columns its gmin stepping had not finished
+* after 30 minutes. Nodes without .ic start at 0 V, and the drift of the last
+* 100 ns shows that they have settled.
+.tran 1n 6u 0 10n uic
 
 .control
 set num_threads=1

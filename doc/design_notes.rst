@@ -220,9 +220,10 @@ run (standby, ff, schematic).
 -----------------------
 
 The figures in this section come from one ``signoff run signoff/baulk.toml``
-of the committed design on the schematic (the clean-clone ``.ci/run`` of
-2026-12-23), with the kit's corners and, for
-the column pattern, 8 mismatch samples at each corner.
+on the schematic, before the column was drawn (an earlier clean-clone
+``.ci/run`` of 2026-12-23), with the kit's corners and, for the column
+pattern, 8 mismatch samples at each corner. Section 8.3 gives the same
+figures with the extracted column, which are the ones that sign-off judges.
 
 The whole macro wrote the checkerboard, wrote the inverse while reading the
 next word, and read every word back with no error at every corner
@@ -282,49 +283,79 @@ released write bitlines low (section 6.6).
 5 CI time
 ---------
 
-One run of each bench was timed before its ``minutes`` was set. The table
-below gives the wall time of one run on one core of an 8-core machine that
-was running other simulations at the same time (schematic).
+5.1 Runs of one CI
+~~~~~~~~~~~~~~~~~~
 
-=============== =========== ========== ================== ========
-Bench           Simulated   Runs in CI Minutes a run       minutes
-=============== =========== ========== ================== ========
-macro_pattern   1.93 us     5          16 to 20           40
-read_access     0.29 us     2          4                  10
-energy          0.25 us     1          4                  10
-standby         6 us        1          6 to 8             20
-lengths         50 ns       5          0.3                10
-column_pattern  4.81 us     41         7 to 9             20
-=============== =========== ========== ================== ========
+The table below lists every simulation that ``.ci/run`` makes, with the wall
+time of each run in the clean-clone ``.ci/run`` of 2026-12-23 that first
+simulated the extracted column (8 cores, 11 to 14 simulations at once, so a
+run's wall time is above its CPU time). Each run is one ngspice thread. The
+macro pattern at sf and the standby run stopped early in that CI (sections
+6.9 and 6.10). The macro pattern line takes the other four corners, and the
+standby line a single run of the mended deck.
 
-One whole ``.ci/run`` on a clean clone took 59 minutes on 8 cores on
-2026-12-23, against an aim of 30 minutes (an earlier clean-clone run took 74
-minutes). The spec check took 45 minutes, most of it the 41
-column-pattern runs, and the two faults took another 13 minutes, of which the
-decoder fault's rerun of the typical macro pattern is most.
+================ ============================ ====== ============= ==========
+Bench            Runs                          Runs   Minutes a run Run-minutes
+================ ============================ ====== ============= ==========
+column_pattern   5 corners x 8 samples at      41     4.8 to 9.4    294
+                 0.95 V, tt at 0.8 V
+macro_pattern    5 corners                     5      24 to 28      130
+column_read      5 corners (column.toml)       5      5.6 to 6.2    30
+lbl_coupling     5 corners (column.toml)       5      1.8 to 2.8    11
+read_access      ss at -20 C and 85 C          2      3.8 to 4.8    9
+address          tt                            1      3.1           3
+energy           tt                            1      2.5           3
+standby          ff                            1      2.7           3
+lengths          5 corners                     5      0.5 to 0.7    3
+faults           keeper (lengths), decoder     6      0.5 to 3.1    6
+                 (address), layout (LVS)
+================ ============================ ====== ============= ==========
 
-Three runs of the column pattern at ss and 0.95 V without mismatch, started
-together on an otherwise idle machine, show where its time goes
-(column_pattern, ss, at vdd 0.95, schematic):
+The macro pattern now runs at ``reltol=3e-4``, which makes its runs longer
+than the table shows (29 to 30 minutes at tt, ff and sf in the second
+clean-clone CI). The total is about 500 run-minutes, against the 200 CPU minutes that a
+two-core machine can give in CI's 120 minutes. The whole ``.ci/run`` took 64
+minutes on 8 cores. On two cores it would take about four hours, so CI does
+not fit a two-core machine. The open item ci_budget in ``signoff/pending``
+says so. The column pattern is most of it: 41 runs of a deck with 915 MOS
+devices (406 in the two decoders, 212 in the replica), of which the drawn
+column is 166. A smaller deck around the same column would change what the
+bench simulates and needs its own comparison before it stands in.
 
-=========================== ========== ============ ==========
-Step control                Seconds    Time points  lbl_ns
-=========================== ========== ============ ==========
-reltol 1e-4, 2 ns max step  351        16,737       0.3059
-reltol 1e-4, 5 ns max step  337        15,632       0.3059
-default reltol, 2 ns step   179        8,072        0.3183
-=========================== ========== ============ ==========
+5.2 Solver settings
+~~~~~~~~~~~~~~~~~~~
 
-The maximum step does not bind: the accuracy control sets the step. Each
-time point costs about 21 ms. The deck holds 915 MOS devices, 406 of them
-in the two decoders and 212 in the replica, and device evaluation took 90% of
-the time of the read_access deck (section 6.2); it was not profiled here. The default relative
-tolerance halves the time but moves the slowest LBL discharge by 4%, and it
-once stopped with timestep too small (section 6.3), so the bench keeps
-``reltol=1e-4``. The column pattern cannot be shortened further by step
-control. What remains is a smaller deck around the same column, which
-changes what the bench simulates and would need its own comparison against
-this one before it stood in. No row, corner or sample is to be dropped for it.
+A solver setting stands only where, side by side at all five corners, no
+error count changes, no run stops and no printed delay moves by 5% or more.
+The table below compares the relative tolerance of the column pattern at
+0.95 V, without mismatch (column_pattern, schematic, runs of one
+configuration started together on a shared machine).
+
+======== ============== ============== ============== ===============
+Corner   1e-4 (s, ns)   3e-4 (s, ns)   1e-3 (s, ns)   LBL move at 1e-3
+======== ============== ============== ============== ===============
+tt       341, 0.1650    265, 0.1662    153, 0.1685    +2.1%
+ss       433, 0.2347    304, 0.2357    228, 0.2420    +3.1%
+ff       378, 0.1207    245, 0.1220    166, 0.1236    +2.4%
+sf       416, 0.1871    303, 0.1886    229, 0.1954    +4.4%
+fs       404, 0.1472    281, 0.1484    199, 0.1496    +1.6%
+======== ============== ============== ============== ===============
+
+Every run of the table read without error. At tt and 0.8 V the three gave
+0.2963 ns, 0.2986 ns and 0.3084 ns (+4.1% at 1e-3). In the 8 samples at sf,
+0.95 V, 3e-4 moved the LBL delay by 0.2% to 1.0% and 1e-3 by 2.7% to 4.6%,
+and at 1e-3 sample 7 stopped with timestep too small at 2.31 us, so that the
+row pattern_low_supply was not measured. The bench runs at 3e-4, where no
+delay moved by more than 1.1%.
+
+A maximum step of 5 ns in the macro pattern, in place of the 0.5 ns print
+step that otherwise caps it, cut its runs from 947 s to 1,196 s down to
+807 s to 1,022 s at the five corners, with no error in either (macro_pattern,
+schematic). The address bench went from 215 s to 165 s at tt (address,
+schematic), and with the decoder fault from 244 s to 203 s, which it still
+caught. These benches print no delay. With the extracted column the macro
+pattern at sf then stopped, with either step (section 6.9), and it runs at
+``reltol=3e-4``.
 
 6 Design failures
 -----------------
@@ -426,6 +457,35 @@ in every read, most of it on PCHB and KEN, whose Metal4 ties ran the length of
 the periphery row. The phase lines were split into pieces joined at the array
 edge (section 8.1), and the energy fell to 2.73 pJ (energy, tt, extracted
 column).
+
+6.9 Timestep too small in the macro pattern at sf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first CI with the extracted column the macro pattern at sf stopped
+0.79 ns into the run with timestep too small at a node of the timing block,
+while the other four corners read without error (macro_pattern, extracted
+column). Copies of the deck cut to 20 ns stopped at the same time with the
+0.5 ns and the 5 ns maximum step, and ran through with ``reltol=3e-4``
+(macro_pattern, sf, extracted column). It is a solver failure, as in
+section 6.3, and the bench now runs at ``reltol=3e-4``. In the second
+clean-clone CI the whole run at sf then read without error, in 30 minutes
+against 29 minutes at tt (macro_pattern, extracted column).
+
+6.10 Standby probes on the extracted column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same CI the standby bench stopped before its first step, because its
+``.ic`` lines named the cell nodes of the macro's columns as in the
+schematic (``xones.xcol0.xcell0.q``). signoff maps such names to the
+extraction only for instances in the deck itself, and inside the macro the
+extracted column names them ``xcell0_q`` and ``xlatch_s``. The generated
+``standby_ic.inc`` and the deck now use the extracted names. The operating
+point of the three macros then had not finished gmin stepping after the
+bench's 30 minutes (standby, ff, extracted column). The transient now skips
+it (uic) and starts from the ``.ic`` values, and the run takes 2.7 minutes.
+It gives 0.767 uA for the leakiest data against 0.771 uA on the schematic,
+with no data state lost and a drift of at most 0.011% over the last 100 ns
+(standby, ff, extracted column, one run of the mended deck outside CI).
 
 7 Crossings
 -----------
@@ -534,3 +594,61 @@ each of the 15 undrawn columns this wordline and phase-line wire, and the
 lengths bench, which holds no drawn column, gives each read wordline the
 wire of 16 columns (28.8 fF) and its LBLs 0.24 fF for each micrometre of
 track (6.9 fF at 8 cells, 40.5 fF at 64).
+
+8.3 Extracted results
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this section come from the first clean-clone ``.ci/run`` with
+the drawn column, on 2026-12-23, with the extracted column (capacitance only) in every bench
+that holds a column and the other blocks as schematics.
+
+The drawn column wrote 0 and 1 into every cell and read each back at 25 MHz
+with no error at every corner (column_read). The table below gives its
+slowest LBL discharge, from the far-end RWL at half VDD to the LBL at half
+VDD, beside the dip of the held middle LBL of the tile (lbl_coupling), whose
+limit is 20% of VDD, and the slowest LBL of the column pattern at 0.95 V
+over its 8 mismatch samples (column_pattern, 0 errors in every sample).
+
+======== ================ ================= ====================
+Corner   column_read LBL  Held LBL dip (%)  column_pattern LBL
+         (ns)                               at 0.95 V (ns)
+======== ================ ================= ====================
+tt       0.178            7.36              0.363
+ss       0.297            6.17              0.525
+ff       0.127            8.25              0.261
+sf       0.246            6.51              0.415
+fs       0.144            7.54              0.323
+======== ================ ================= ====================
+
+The LBL discharge is 1.5 to 2 times slower than on the schematic (0.353 ns at
+ss and 0.95 V), because the schematic held no wire on the LBL. The dip of the
+held LBL comes from the wordline edge through the unselected cells and from
+the keeper gate, not from the neighbours, whose coupling the shielding took
+to 0.015 fF (0.025 fF to the column's own WBL). At tt and 0.8 V the column
+pattern still read without error, with its slowest LBL at 0.579 ns.
+
+Bit 15 reads in 3.73 ns at -20 C and 3.65 ns at 85 C (read_access, ss), against
+2.95 ns and 2.93 ns on the schematic. The stage times at -20 C are given
+below, each from the rise of CLK.
+
+======= ================ =================
+Stage   Schematic (ns)   Extracted (ns)
+======= ================ =================
+PCHB    0.50             0.63
+RCLK    0.89             1.12
+RWL     1.44             1.72
+LBL     1.58             2.02
+GBL     1.74             2.31
+LAT     2.41             2.84
+DOUT    2.95             3.73
+======= ================ =================
+
+Every stage is slower, because the phase lines, wordlines and latch nodes
+carry their drawn wire in all 16 columns. The last stage grew most, from
+0.54 ns to 0.90 ns: LAT carries 4.1 fF of wire in each column, and its
+slower edge opens the latch later. The access time is 0.27 ns inside the
+4.0 ns limit. The read energy is 2.73 pJ for 0xFFFF after 0x0000 and
+2.16 pJ after 0xFFFF (energy, tt), against 2.08 pJ and 1.55 pJ on the
+schematic. The lengths bench, with the extracted wire per cell, gives a
+keeper charge of at most 0.084% (ss), a droop of at most 4.3% (ff) and a
+64-cell to 8-cell delay ratio of 1.55 (ss).

@@ -66,32 +66,48 @@ The macro pins are given below.
 
 ## 3 Results
 
-Every figure below comes from the schematic, with kit models, junction areas
-and estimated wire capacitance. No figure comes from an extracted layout or
-from a model yet. Rows that are not met yet, and parts that are not built,
-are listed in `signoff/pending`, and `signoff run` ends in SIGNOFF OPEN until
-they are done.
+The figures below come from the first clean-clone `.ci/run` with the drawn
+column, on 2026-12-23. Every bench that holds a column simulates the
+extracted critical column (capacitance only) in each of its places, and the
+other blocks are schematics with junction areas and estimated wire loads.
+signoff marks such a row "met on the schematic", because not every block is
+drawn. In that run the macro pattern at sf and the standby bench stopped
+before giving a figure (doc/design_notes.rst, sections 6.9 and 6.10), so
+that `signoff run signoff/baulk.toml` ended in SIGNOFF FAIL. Both benches
+were mended, and their lines below name the runs of the mended decks.
+No clean-clone `.ci/run` of the mended design has finished yet. Rows that are
+not met, and parts that are not built, are listed in `signoff/pending`.
+`signoff run signoff/column.toml` ended in SIGNOFF PASS.
 
-The table below holds one line for each row of `signoff/baulk.limits.toml`,
-with the worst figure of one whole `signoff run signoff/baulk.toml` over the
-row's corners and samples: the `.ci/run` of a clean clone on 2026-12-23,
-schematic, which ended in SIGNOFF OPEN with both planted faults caught.
+The table below holds one line for each row of the two configurations, with
+the worst figure over the row's corners and samples.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| function_typ | 0 errors | 0 errors | macro_pattern, tt |
-| function_corners | 0 errors | 0 errors | macro_pattern, tt, ss, ff, sf, fs |
-| read_access | at most 4.0 ns | 2.97 ns | read_access, ss, 85 C (2.96 ns at -20 C) |
-| keeper_charge | at most 5% | 0.124% | lengths, ss, worst of 8 to 64 cells and the 3-sigma weak cell |
-| hold_droop | at most 30% | 6.5% (1.3% on 64 cells) | lengths, ff |
-| hold_output | 0 errors | 0 errors | lengths, ff |
-| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.353 ns | column_pattern, 0.95 V, every corner, 8 samples each |
-| read_energy | at most 3 pJ | 2.08 pJ after 0x0000, 1.55 pJ after 0xFFFF | energy, tt |
-| standby_leakage | at most 1.5 uA | 0.771 uA (all ones) | standby, ff |
-| model_agreement | at most 10% | not built | pending |
-| read_low_supply (stretch) | 0 errors | 0 errors | column_pattern, tt, 0.8 V |
-| length_delay_ratio (stretch) | at most 2 | 1.40 | lengths, ss |
-| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as locked | not built | pending |
+| Row | Limit | Result | Where | Netlist |
+|---|---|---|---|---|
+| function_typ | 0 errors | 0 errors | macro_pattern, tt | extracted column |
+| function_corners | 0 errors | 0 errors | macro_pattern, tt, ss, ff, fs; sf from the second clean-clone CI, with the mended deck | extracted column |
+| read_access | at most 4.0 ns | 3.73 ns | read_access, ss, -20 C (3.65 ns at 85 C) | extracted column |
+| keeper_charge | at most 5% | 0.084% | lengths, ss, worst of 8 to 64 cells and the 3-sigma weak cell | schematic, extracted wire per cell |
+| hold_droop | at most 30% | 4.3% | lengths, ff | schematic, extracted wire per cell |
+| hold_output | 0 errors | 0 errors | lengths, ff | schematic, extracted wire per cell |
+| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.525 ns | column_pattern, 0.95 V, every corner, 8 samples each | extracted column |
+| read_energy | at most 3 pJ | 2.73 pJ after 0x0000, 2.16 pJ after 0xFFFF | energy, tt | extracted column |
+| standby_leakage | at most 1.5 uA | 0.767 uA (all ones) | standby, ff, one run of the mended deck outside CI | extracted column |
+| address | 0 errors | 0 errors | address, tt | extracted column |
+| column_function | 0 errors | 0 errors at every corner | column_read (column.toml) | extracted column |
+| lbl_coupling | at most 20% | 8.25% | lbl_coupling, ff (column.toml) | extracted tile |
+| model_agreement | at most 10% | not built | pending | |
+| read_low_supply (stretch) | 0 errors | 0 errors | column_pattern, tt, 0.8 V | extracted column |
+| length_delay_ratio (stretch) | at most 2 | 1.55 | lengths, ss | schematic, extracted wire per cell |
+| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as locked | not built | pending | |
+
+Both planted faults of the macro (conventional_keeper, decoder_ignores_a3 on
+the address row) and the layout fault of the column (open_rbl_contact, LVS)
+were caught in that run. The drawn tile is shown below on its side, with
+the bitcells at both ends and the periphery row in the middle (`make
+picture`, from `layout/column.py`).
+
+![Three-column tile, words 0-7 left, periphery row, words 8-15 right](doc/column_layout.png)
 
 The plot below shows the local bitlines of the lengths bench at ss. Every
 discharging LBL has fallen before KEN rises, so the keeper never fights a
@@ -100,9 +116,7 @@ plot` (doc/plot_lengths.py) from the lengths run at ss, on the schematic.
 
 ![LBL waveforms at 8 to 64 cells, corner ss](doc/lengths.png)
 
-The specification sets read access on the extracted column. The figure above
-is from the schematic with estimated wire loads, because the column is not
-drawn yet.
+The plot comes from the lengths bench, which holds no drawn column.
 
 ## 4 Use
 
@@ -113,7 +127,10 @@ Two commands do all the work on a fresh clone, from the project root:
 | `make typ` | simulates the whole macro at typical: it writes a checkerboard and its inverse, reads them back and prints the error count |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make test` draws the column first (`make layout`). Longer runs are make
+`make typ` took 29 minutes of one core in the second clean-clone CI with the
+drawn column (macro_pattern, tt, extracted column, at `reltol=3e-4`, on a
+loaded 8-core machine), so it is above the 15-minute aim. That is listed in `signoff/pending`. `make test` draws the
+column first (`make layout`). Longer runs are make
 targets of their own:
 
 | Command | What it does |
