@@ -37,7 +37,7 @@ lengths:
 # doc/lengths.png from the ss run of make lengths
 plot:
 	$(PYTHON) doc/plot_lengths.py --data build/lengths/spec/lengths/ss/lengths.dat \
-	  --title "lengths bench, corner ss (1.08 V, -20 C), schematic" --out doc/lengths.png
+	  --title "lengths bench, corner ss (1.08 V, -20 C), schematic, extracted wire per cell" --out doc/lengths.png
 
 # write trip of the bitcell and write driver at 0.95 V, every corner and both temperature ends
 write-margin:

@@ -109,10 +109,14 @@ picture`, from `layout/column.py`).
 
 ![Three-column tile, words 0-7 left, periphery row, words 8-15 right](doc/column_layout.png)
 
-The plot below shows the local bitlines of the lengths bench at ss. Every
-discharging LBL has fallen before KEN rises, so the keeper never fights a
-read, and the held 64-cell LBL stays at VDD. It is written by `make lengths
-plot` (doc/plot_lengths.py) from the lengths run at ss, on the schematic.
+The plot below shows the local bitlines of the lengths bench at ss, with the
+extracted wire per cell on each LBL. The 8- to 32-cell LBLs have fallen
+before KEN rises. The 64-cell LBLs are still at about 0.35 V and 0.55 V (the
+3-sigma weak cell) then, and the keeper charge stays at most 0.084%, so the
+keeper gate holds MK off while a read pulls the LBL down. The held 64-cell
+LBL stays at VDD. It is written by `make lengths plot` (doc/plot_lengths.py)
+from the lengths run at ss, on the schematic with the extracted wire per
+cell.
 
 ![LBL waveforms at 8 to 64 cells, corner ss](doc/lengths.png)
 
