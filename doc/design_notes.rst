@@ -469,7 +469,12 @@ column). Copies of the deck cut to 20 ns stopped at the same time with the
 (macro_pattern, sf, extracted column). It is a solver failure, as in
 section 6.3, and the bench now runs at ``reltol=3e-4``. In the second
 clean-clone CI the whole run at sf then read without error, in 30 minutes
-against 29 minutes at tt (macro_pattern, extracted column).
+against 29 minutes at tt, but at ss the operating point failed and at fs the
+run stopped 0.84 ns in, both at the same node of the timing block
+(macro_pattern, extracted column, reltol 3e-4). The failure is not mended.
+It sits at the first edges, so the next step is a defined start state for
+the timing block, as the column pattern got in section 6.6. Until then the
+row function_corners is listed in ``signoff/pending``.
 
 6.10 Standby probes on the extracted column
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

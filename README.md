@@ -73,9 +73,11 @@ other blocks are schematics with junction areas and estimated wire loads.
 signoff marks such a row "met on the schematic", because not every block is
 drawn. In that run the macro pattern at sf and the standby bench stopped
 before giving a figure (doc/design_notes.rst, sections 6.9 and 6.10), so
-that `signoff run signoff/baulk.toml` ended in SIGNOFF FAIL. Both benches
-were mended, and their lines below name the runs of the mended decks.
-No clean-clone `.ci/run` of the mended design has finished yet. Rows that are
+that `signoff run signoff/baulk.toml` ended in SIGNOFF FAIL. The standby
+deck was mended, and its line names the run of the mended deck. The macro
+pattern at a tighter tolerance ran at sf but stopped at ss and fs in a
+second clean-clone CI, so function_corners is not met yet and is listed in
+`signoff/pending`. No clean-clone `.ci/run` of the last commit has finished. Rows that are
 not met, and parts that are not built, are listed in `signoff/pending`.
 `signoff run signoff/column.toml` ended in SIGNOFF PASS.
 
@@ -85,7 +87,7 @@ the worst figure over the row's corners and samples.
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
 | function_typ | 0 errors | 0 errors | macro_pattern, tt | extracted column |
-| function_corners | 0 errors | 0 errors | macro_pattern, tt, ss, ff, fs; sf from the second clean-clone CI, with the mended deck | extracted column |
+| function_corners | 0 errors | not met: 0 errors where it ran, but one corner stopped in each CI (sf at the default tolerance, ss and fs at 3e-4) | macro_pattern, every corner | extracted column |
 | read_access | at most 4.0 ns | 3.73 ns | read_access, ss, -20 C (3.65 ns at 85 C) | extracted column |
 | keeper_charge | at most 5% | 0.084% | lengths, ss, worst of 8 to 64 cells and the 3-sigma weak cell | schematic, extracted wire per cell |
 | hold_droop | at most 30% | 4.3% | lengths, ff | schematic, extracted wire per cell |
