@@ -307,8 +307,8 @@ address          tt                            1      3.1           3
 energy           tt                            1      2.5           3
 standby          ff                            1      2.7           3
 lengths          5 corners                     5      0.5 to 0.7    3
-faults           keeper (lengths), decoder     6      0.5 to 3.1    6
-                 (address), layout (LVS)
+faults           keeper (lengths), decoder     6      179 s for     3
+                 (address), layout (LVS)              all, wall
 ================ ============================ ====== ============= ==========
 
 The macro pattern now runs at ``reltol=3e-4``, which makes its runs longer
@@ -566,14 +566,17 @@ put 7.0 fF on PCHB and 6.1 fF on KEN in each column and 1.5 fF from PCHB into
 G. With the pieces, PCHB carries 5.1 fF, KEN 2.4 fF and G 3.8 fF, and the
 read energy at tt fell from 2.96 pJ to 2.73 pJ and the access time at ss,
 -20 C from 3.82 ns to 3.73 ns (energy and read_access, extracted column,
-runs before and after the change).
+runs before and after the change). The macro's estimated wordline
+capacitors were removed from the working copy while those runs were made,
+and it was not recorded whether the first run still held them, so part of
+the access time gained may come from that removal.
 
 8.2 Checks
 ~~~~~~~~~~
 
 Both the column and the tile have no error in the kit's KLayout deck and
 match their schematics in LVS (``signoff run signoff/column.toml``). The
-column has 166 transistors and 798 extracted capacitors. The planted fault
+column has 166 transistors and 802 extracted capacitors. The planted fault
 open_rbl_contact removes the contact of the read access drain from the cell
 and fails LVS.
 
