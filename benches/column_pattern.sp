@@ -51,13 +51,12 @@ CLOAD15  dout15  0       10f
 .ic v(xcol.xcell15.q)=0
 .ic v(wbl15)=0 v(wblb15)=0
 
-* Relative tolerance 3e-4. Against 1e-4 it moved the LBL delay by at most 1.1%
-* at the five corners at 0.95 V and in the 8 samples at sf, with the same error
-* counts, in 0.65 to 0.78 of the time. The default 1e-3 moved it by up to 4.6%
-* and stopped with timestep too small in one sample at sf (schematic column,
-* doc/design_notes.rst, section 5).
-.option reltol=3e-4
-.tran 2n 3310n
+* reltol 3e-4, trtol 10 and a 10 ns maximum step kept every error count and moved
+* the LBL delay by less than 2% against reltol 1e-4 and the 2 ns print step, at
+* the five corners and in the samples at sf (doc/design_notes.rst, section 5.2).
+* At reltol 1e-3 one sample at sf stopped with timestep too small.
+.option reltol=3e-4 trtol=10
+.tran 2n 3310n 0 10n
 .control
 set num_threads=1
 save vdd clk pchb dout15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 xcol.lbl0 xcol.lbl1

@@ -35,7 +35,11 @@ CLOAD15  dout15  0       10f
 * from the operating point, and the first 16 cycles write every one.
 .ic v(wbl15)=0 v(wblb15)=0
 
-.tran 0.5n 1330n
+* trtol 10 and a 5 ns maximum step took 18% to 21% of the iterations off, with
+* the same error counts and the LBL delay moved by at most 1.3% at the five
+* corners (doc/design_notes.rst, section 5.2).
+.option trtol=10
+.tran 0.5n 1330n 0 5n
 .control
 set num_threads=1
 save vdd clk pchb dout15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 xcol.lbl0 xcol.lbl1

@@ -5,6 +5,12 @@
 .include $ROOT/cells/baulk_macro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Defined start, as after a long standby: every cell at 0 and both write
+* bitlines low. Without it the operating point of the macro pattern at ss
+* needed source stepping and left cells near their metastable point
+* (doc/design_notes.rst, section 6.9).
+.include $ROOT/benches/stim/macro_start_ic.inc
+
 * macro supply apart from the drivers, so its current is the macro's own
 VDD    vdd   0  {vdd}
 VDRV   vdrv  0  {vdd}

@@ -10,9 +10,9 @@ baulk_macro checkerboard and inverse at 25 MHz
 * Maximum step 5 ns in place of the 0.5 ns print step. Against 0.5 ns it changed
 * no error count at the five corners and took 15% to 19% less time (schematic
 * column, default tolerance, doc/design_notes.rst, section 5).
-* Relative tolerance 3e-4: with the extracted column at sf the default stops with
-* timestep too small in the timing block 0.79 ns into the run.
-.option reltol=3e-4
+* Default relative tolerance. With the defined start of macro_dut.inc it read
+* without error at the five corners, as at reltol=3e-4, in about 0.7 of the
+* time (extracted column, doc/design_notes.rst, sections 5.2 and 6.9).
 .tran 0.5n 1930n 0 5n
 .control
 set num_threads=1

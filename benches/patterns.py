@@ -161,8 +161,10 @@ def pin_changes(pin, levels, period):
 
 
 def pwl_points(changes, stop):
-    points = [(0, 0)]
-    level = 0
+    # a pin that changes at time 0 starts at that level, so no edge meets the
+    # operating point (doc/design_notes.rst, section 6.9)
+    level = changes[0][1] if changes and changes[0][0] == 0 else 0
+    points = [(0, level)]
     for time, value in changes:
         if value != level:
             points += [(time, level), (time + EDGE_PS, value)]
@@ -242,6 +244,23 @@ def standby_file():
     return {"standby_ic.inc": "\n".join(lines) + "\n"}
 
 
+def macro_start_file():
+    # Defined start of the whole-macro benches, as after a long standby: every
+    # cell at 0 and both write bitlines low, which the write driver releases
+    # while WCLK is low. The operating point holds these nodes and the transient
+    # releases them at t = 0 (doc/design_notes.rst, section 6.9). Each bench
+    # writes a word before it reads it, so no checked read depends on this.
+    lines = banner("macro_start_ic.inc", "*")
+    lines += ["", "* cells of the extracted column in all 16 places"]
+    for b in range(BITS):
+        nodes = [f"v(xmacro.xcol{b}.xcell{k}_q)=0 v(xmacro.xcol{b}.xcell{k}_qb)={{vdd}}"
+                 for k in range(WORDS)]
+        lines += [f".ic {node}" for node in nodes]
+    lines += ["", "* write bitlines"]
+    lines += [f".ic v(xmacro.wbl{b})=0 v(xmacro.wblb{b})=0" for b in range(BITS)]
+    return {"macro_start_ic.inc": "\n".join(lines) + "\n"}
+
+
 def generate():
     all_pins = CONTROL_PINS + ADDRESS_PINS + DATA_PINS
     column_pins = CONTROL_PINS + ADDRESS_PINS + ["din15"]
@@ -256,6 +275,7 @@ def generate():
     files.update(bench_files("energy", energy_sequence(), 40, all_pins,
                              energy=[(3, "after_0000"), (4, "after_ffff")]))
     files.update(standby_file())
+    files.update(macro_start_file())
     return files
 
 

@@ -348,14 +348,85 @@ and at 1e-3 sample 7 stopped with timestep too small at 2.31 us, so that the
 row pattern_low_supply was not measured. The bench runs at 3e-4, where no
 delay moved by more than 1.1%.
 
+Most of the column pattern's time points sit in the 5 ns after each clock
+edge; the rest of each 100 ns cycle ran at the 2 ns print step, which caps the
+internal step (17% of 7,768 accepted points at tt, 0.95 V). A maximum step of
+10 ns was compared with it, without mismatch, at 0.95 V and ``reltol=3e-4``
+(column_pattern, extracted column, runs of one configuration started
+together on a shared machine, iteration counts from ngspice's ``rusage``).
+
+======== ================== ================== ===========
+Corner   2 ns (iter., ns)   10 ns (iter., ns)  LBL move
+======== ================== ================== ===========
+tt       40,316, 0.3229     37,607, 0.3234     +0.15%
+ss       42,495, 0.4587     39,844, 0.4588     +0.02%
+ff       38,815, 0.2366     36,264, 0.2360     -0.25%
+sf       42,688, 0.3643     40,047, 0.3643     0.0%
+fs       39,151, 0.2912     36,467, 0.2906     -0.21%
+======== ================== ================== ===========
+
+Every run read without error and none stopped. The 10 ns step takes 6% to 7%
+fewer Newton iterations, which is where the time goes (93% of it in device
+evaluation). About 22% of the time points are rejected by the
+truncation-error control in both; raising the Newton iteration limit ``itl4``
+to 40 changed no count at tt, so they are not Newton failures. Raising the
+truncation-error factor ``trtol`` from 7 to 10, with the 10 ns step, took
+another 11% to 16% off, as the table below shows (same runs as above).
+
+======== ==================== ==================== ===========
+Corner   trtol 7 (iter., ns)  trtol 10 (iter., ns) LBL move
+======== ==================== ==================== ===========
+tt       37,607, 0.3234       32,515, 0.3233       -0.03%
+ss       39,844, 0.4588       34,810, 0.4588       0.0%
+ff       36,264, 0.2360       32,224, 0.2363       +0.13%
+sf       40,047, 0.3643       33,770, 0.3654       +0.30%
+fs       36,467, 0.2906       32,644, 0.2929       +0.79%
+======== ==================== ==================== ===========
+
+In the 8 samples at sf, 0.95 V, ``trtol=10`` took 11.7% to 14.0% of the
+iterations off and moved the LBL delay by 0.0% to 0.71%, with 0 errors in
+every sample and no run stopped. At tt, 0.95 V, ``trtol=20`` took 26% off but
+moved the LBL delay by 1.0%, and was not tried further. The bench runs at
+``reltol=3e-4``, ``trtol=10`` and a 10 ns maximum step.
+
+The column read of ``signoff/column.toml`` (25 MHz, default tolerance) had
+its internal step capped at its 0.5 ns print step. The table below compares
+it with a 5 ns maximum step, and with ``trtol=10`` on top (column_read,
+extracted column, runs started together).
+
+======== =============== =============== =============== ======================
+Corner   0.5 ns (iter.)  5 ns (iter.)    5 ns, trtol 10  LBL (ns)
+======== =============== =============== =============== ======================
+tt       29,490          25,403          23,365          0.1780, 0.1772, 0.1762
+ss       29,108          25,535          24,448          0.2969, 0.2969, 0.2966
+ff       27,632          23,735          21,934          0.1267, 0.1266, 0.1276
+sf       29,120          25,236          23,431          0.2462, 0.2462, 0.2493
+fs       28,421          24,460          22,349          0.1436, 0.1441, 0.1428
+======== =============== =============== =============== ======================
+
+Every run read without error. The last setting takes 18% to 21% of the
+iterations off and moves the LBL delay by at most 1.3% (sf), and the bench
+uses it.
+
 A maximum step of 5 ns in the macro pattern, in place of the 0.5 ns print
 step that otherwise caps it, cut its runs from 947 s to 1,196 s down to
 807 s to 1,022 s at the five corners, with no error in either (macro_pattern,
 schematic). The address bench went from 215 s to 165 s at tt (address,
 schematic), and with the decoder fault from 244 s to 203 s, which it still
 caught. These benches print no delay. With the extracted column the macro
-pattern at sf then stopped, with either step (section 6.9), and it runs at
-``reltol=3e-4``.
+pattern at sf then stopped, with either step (section 6.9), and for a time it
+ran at ``reltol=3e-4``. After the start of the run was mended (section 6.9),
+the whole macro pattern was run at all five corners at both tolerances, with
+the 5 ns maximum step: every run read without error and none stopped
+(macro_pattern, extracted column). At ``3e-4`` the five runs took 25.6 CPU
+minutes each on average, started together with about ten other runs on the
+8-core machine; at the default tolerance, ss, sf and fs took 18.2 CPU minutes
+each and tt and ff 14.4, under a somewhat lighter load. The bench runs at the
+default tolerance. With ``trtol=10`` as well, the five runs again read without
+error and none stopped, in 872 s to 931 s of wall time against 966 s to
+1,229 s at the default, with about ten runs sharing the machine in both. That
+gain of about a tenth was too close to the spread of the load to measure, and
+the bench keeps the default ``trtol``.
 
 6 Design failures
 -----------------
@@ -467,14 +538,34 @@ while the other four corners read without error (macro_pattern, extracted
 column). Copies of the deck cut to 20 ns stopped at the same time with the
 0.5 ns and the 5 ns maximum step, and ran through with ``reltol=3e-4``
 (macro_pattern, sf, extracted column). It is a solver failure, as in
-section 6.3, and the bench now runs at ``reltol=3e-4``. In the second
+section 6.3, and the bench was moved to ``reltol=3e-4``. In the second
 clean-clone CI the whole run at sf then read without error, in 30 minutes
 against 29 minutes at tt, but at ss the operating point failed and at fs the
 run stopped 0.84 ns in, both at the same node of the timing block
-(macro_pattern, extracted column, reltol 3e-4). The failure is not mended.
-It sits at the first edges, so the next step is a defined start state for
-the timing block, as the column pattern got in section 6.6. Until then the
-row function_corners is listed in ``signoff/pending``.
+(macro_pattern, extracted column, reltol 3e-4).
+
+Two causes sat at the start of the run. The stimulus generator drew every
+pin that changes at time 0 as an edge from 0 to its first level 0.1 ns into
+the run, so WE and half of the address and data pins switched while the
+circuit was still leaving its operating point. And the operating point itself
+was poor: at ss it needed source stepping after both gmin methods failed, and
+the macro then drew 49 uA, with cells near their metastable point, because the
+released write bitlines hang on leakage alone (section 6.6). Copies of the
+deck cut to 20 ns showed both: with the first fix alone they ran through at
+all five corners at both tolerances, but the operating point at ss and sf
+still needed source stepping. With both fixes the operating point converged by
+dynamic gmin stepping at every corner and drew 0.85 nA at ss (macro_pattern
+cut to 20 ns, extracted column).
+
+The generator now starts each pin at its first level, with no edge at time 0
+(``benches/patterns.py``), and every whole-macro bench (macro pattern,
+address, read access and energy) starts every cell at 0 and both write
+bitlines low through ``benches/stim/macro_start_ic.inc``, which
+``benches/macro_dut.inc`` includes. The operating point holds these nodes and
+the transient releases them at t = 0; each bench writes a word before it reads
+it. The whole macro pattern then read without error at all five corners, both
+at ``reltol=3e-4`` and at the default tolerance (macro_pattern, extracted
+column, section 5.2).
 
 6.10 Standby probes on the extracted column
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -229,3 +229,26 @@ def test_standby_initial_conditions():
     assert ".ic v(xcheck.wbl0)=0 v(xcheck.wblb0)={vdd}" in lines      # word 15 is 0xAAAA
     assert ".ic v(xcheck.wbl1)={vdd} v(xcheck.wblb1)=0" in lines
     assert ".ic v(xones.wbl7)={vdd} v(xones.wblb7)=0" in lines
+
+
+def test_pins_start_at_their_first_level():
+    # a pin whose first setup is clamped to time 0 starts there, with no edge
+    we_times, we_values = pwl("macro_pattern", "we")
+    assert we_values[0] == VDD and np.all(we_values == VDD)
+    din_times, din_values = pwl("macro_pattern", "din0")
+    assert din_values[0] == VDD and din_times[1] > 0.1          # word 0 gets 0x5555
+    assert pwl("macro_pattern", "din1")[1][0] == 0
+    re_times, re_values = pwl("macro_pattern", "re")
+    assert re_values[0] == 0 and re_times[1] == 40 and re_values[2] == VDD
+    assert patterns.pwl_points([(0, 1), (500, 0)], 1000) == [(0, 1), (500, 1), (600, 0), (1000, 0)]
+    assert patterns.pwl_points([(0, 0), (500, 1)], 1000) == [(0, 0), (500, 0), (600, 1), (1000, 1)]
+    assert patterns.pwl_points([(200, 1)], 1000) == [(0, 0), (200, 0), (300, 1), (1000, 1)]
+
+
+def test_macro_start_conditions():
+    lines = [line for line in FILES["macro_start_ic.inc"].splitlines() if line.startswith(".ic")]
+    assert len(lines) == 256 + 16
+    assert ".ic v(xmacro.xcol0.xcell0_q)=0 v(xmacro.xcol0.xcell0_qb)={vdd}" in lines
+    assert ".ic v(xmacro.xcol15.xcell15_q)=0 v(xmacro.xcol15.xcell15_qb)={vdd}" in lines
+    assert ".ic v(xmacro.wbl15)=0 v(xmacro.wblb15)=0" in lines
+    assert not any("={vdd}" in line.split()[1] for line in lines)   # every cell holds 0
