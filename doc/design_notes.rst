@@ -287,40 +287,47 @@ released write bitlines low (section 6.6).
 ~~~~~~~~~~~~~~~~~~
 
 The table below lists every simulation that ``.ci/run`` makes, with the wall
-time of each run in the clean-clone ``.ci/run`` of 2026-12-23 that first
-simulated the extracted column (8 cores, 11 to 14 simulations at once, so a
-run's wall time is above its CPU time). Each run is one ngspice thread. The
-macro pattern at sf and the standby run stopped early in that CI (sections
-6.9 and 6.10). The macro pattern line takes the other four corners, and the
-standby line a single run of the mended deck.
+time of each run in the clean-clone ``.ci/run`` of 2026-12-24 (commit
+9b9e0f4, 8 cores). signoff ran eight simulations at once, and other runs
+shared the machine for part of the time, so a run's wall time is above its
+CPU time on an idle core. Each run is one ngspice thread. A run's time is
+taken from its folder, from the deck being written to the last output.
 
-================ ============================ ====== ============= ==========
+================ ============================= ====== ============= ===========
 Bench            Runs                          Runs   Minutes a run Run-minutes
-================ ============================ ====== ============= ==========
-column_pattern   5 corners x 8 samples at      41     4.8 to 9.4    294
+================ ============================= ====== ============= ===========
+column_pattern   5 corners x 8 samples at      41     3.3 to 5.5    181
                  0.95 V, tt at 0.8 V
-macro_pattern    5 corners                     5      24 to 28      130
-column_read      5 corners (column.toml)       5      5.6 to 6.2    30
-lbl_coupling     5 corners (column.toml)       5      1.8 to 2.8    11
-read_access      ss at -20 C and 85 C          2      3.8 to 4.8    9
-address          tt                            1      3.1           3
-energy           tt                            1      2.5           3
-standby          ff                            1      2.7           3
-lengths          5 corners                     5      0.5 to 0.7    3
-faults           keeper (lengths), decoder     6      179 s for     3
-                 (address), layout (LVS)              all, wall
-================ ============================ ====== ============= ==========
+macro_pattern    5 corners                     5      16.5 to 18.1  87
+column_read      5 corners (column.toml)       5      3.0 to 3.4    16
+lbl_coupling     5 corners (column.toml)       5      1.4 to 2.0    9
+read_access      ss at -20 C and 85 C          2      2.8           6
+address          tt                            1      4.8           5
+energy           tt                            1      4.6           5
+standby          ff                            1      3.9           4
+lengths          5 corners                     5      0.3           2
+faults           keeper (lengths), decoder     7      215 s and 4 s 4
+                 (address), layout (LVS)              wall in all
+================ ============================= ====== ============= ===========
 
-The macro pattern now runs at ``reltol=3e-4``, which makes its runs longer
-than the table shows (29 to 30 minutes at tt, ff and sf in the second
-clean-clone CI). The total is about 500 run-minutes, against the 200 CPU minutes that a
-two-core machine can give in CI's 120 minutes. The whole ``.ci/run`` took 64
-minutes on 8 cores. On two cores it would take about four hours, so CI does
-not fit a two-core machine. The open item ci_budget in ``signoff/pending``
-says so. The column pattern is most of it: 41 runs of a deck with 915 MOS
-devices (406 in the two decoders, 212 in the replica), of which the drawn
-column is 166. A smaller deck around the same column would change what the
-bench simulates and needs its own comparison before it stands in.
+The simulations add up to about 320 run-minutes, against about 500 in the
+first CI with the drawn column. The whole ``.ci/run`` took 44.5 minutes of
+wall time and 262 CPU minutes (``time`` of the whole run, all processes),
+against the budget of 200 CPU minutes that a two-core machine can give in
+CI's 120 minutes. On two cores it would take about 135 minutes, so CI still
+does not fit a two-core machine, and ci_budget stays in ``signoff/pending``.
+The cuts were the defined start that let the macro pattern return to the
+default tolerance (section 6.9), and the maximum steps and ``trtol`` of the
+column benches (section 5.2). ``make typ`` (macro pattern at tt) took 14.0
+CPU minutes, with four to eight other runs on the machine.
+
+Three attempts at the column pattern, the largest item, are recorded in
+section 5.2: ``reltol=1e-3`` (one sample stopped, not used), a 10 ns maximum
+step (6% to 7% fewer iterations, used) and ``trtol=10`` (11% to 16% fewer,
+used). The rest of its time is device evaluation on 915 MOS devices, 406 of
+them in the two decoders and 212 in the replica. A smaller deck around the
+same column would change what the bench simulates and needs its own
+comparison before it stands in.
 
 5.2 Solver settings
 ~~~~~~~~~~~~~~~~~~~
@@ -484,7 +491,7 @@ at ss is 0.57 ns against a 0.45 ns estimate, which the access figure above
 already includes.
 
 6.6 Operating point of the column pattern at ss and 0.95 V
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the first clean-clone ``.ci/run`` of 2026-12-23, the operating point of
 the column pattern failed Newton, gmin stepping and source stepping in three

@@ -66,20 +66,15 @@ The macro pins are given below.
 
 ## 3 Results
 
-The figures below come from the first clean-clone `.ci/run` with the drawn
-column, on 2026-12-23. Every bench that holds a column simulates the
-extracted critical column (capacitance only) in each of its places, and the
-other blocks are schematics with junction areas and estimated wire loads.
-signoff marks such a row "met on the schematic", because not every block is
-drawn. In that run the macro pattern at sf and the standby bench stopped
-before giving a figure (doc/design_notes.rst, sections 6.9 and 6.10), so
-that `signoff run signoff/baulk.toml` ended in SIGNOFF FAIL. The standby
-deck was mended, and its line names the run of the mended deck. The macro
-pattern at a tighter tolerance ran at sf but stopped at ss and fs in a
-second clean-clone CI, so function_corners is not met yet and is listed in
-`signoff/pending`. No clean-clone `.ci/run` of the last commit has finished. Rows that are
-not met, and parts that are not built, are listed in `signoff/pending`.
-`signoff run signoff/column.toml` ended in SIGNOFF PASS.
+The figures below come from the clean-clone `.ci/run` of 2026-12-24
+(commit 9b9e0f4). Every bench that holds a column simulates the extracted
+critical column (capacitance only) in each of its places, and the other
+blocks are schematics with junction areas and estimated wire loads. signoff
+marks such a row "met on the schematic", because not every block is drawn.
+`signoff run signoff/column.toml` ended in SIGNOFF PASS, and `signoff run
+signoff/baulk.toml` in SIGNOFF OPEN, with only rows of parts that were not
+yet built in that run open. Rows that are not met, and parts that are not
+built, are listed in `signoff/pending`.
 
 The table below holds one line for each row of the two configurations, with
 the worst figure over the row's corners and samples.
@@ -87,19 +82,19 @@ the worst figure over the row's corners and samples.
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
 | function_typ | 0 errors | 0 errors | macro_pattern, tt | extracted column |
-| function_corners | 0 errors | not met: 0 errors where it ran, but one corner stopped in each CI (sf at the default tolerance, ss and fs at 3e-4) | macro_pattern, every corner | extracted column |
+| function_corners | 0 errors | 0 errors at every corner | macro_pattern, every corner | extracted column |
 | read_access | at most 4.0 ns | 3.73 ns | read_access, ss, -20 C (3.65 ns at 85 C) | extracted column |
 | keeper_charge | at most 5% | 0.084% | lengths, ss, worst of 8 to 64 cells and the 3-sigma weak cell | schematic, extracted wire per cell |
 | hold_droop | at most 30% | 4.3% | lengths, ff | schematic, extracted wire per cell |
 | hold_output | 0 errors | 0 errors | lengths, ff | schematic, extracted wire per cell |
-| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.525 ns | column_pattern, 0.95 V, every corner, 8 samples each | extracted column |
+| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.527 ns | column_pattern, 0.95 V, every corner, 8 samples each | extracted column |
 | read_energy | at most 3 pJ | 2.73 pJ after 0x0000, 2.16 pJ after 0xFFFF | energy, tt | extracted column |
-| standby_leakage | at most 1.5 uA | 0.767 uA (all ones) | standby, ff, one run of the mended deck outside CI | extracted column |
+| standby_leakage | at most 1.5 uA | 0.767 uA (all ones) | standby, ff | extracted column |
 | address | 0 errors | 0 errors | address, tt | extracted column |
 | column_function | 0 errors | 0 errors at every corner | column_read (column.toml) | extracted column |
 | lbl_coupling | at most 20% | 8.25% | lbl_coupling, ff (column.toml) | extracted tile |
 | model_agreement | at most 10% | not built | pending | |
-| read_low_supply (stretch) | 0 errors | 0 errors | column_pattern, tt, 0.8 V | extracted column |
+| read_low_supply (stretch) | 0 errors | 0 errors, LBL 0.582 ns | column_pattern, tt, 0.8 V | extracted column |
 | length_delay_ratio (stretch) | at most 2 | 1.55 | lengths, ss | schematic, extracted wire per cell |
 | bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as locked | not built | pending | |
 
@@ -133,10 +128,12 @@ Two commands do all the work on a fresh clone, from the project root:
 | `make typ` | simulates the whole macro at typical: it writes a checkerboard and its inverse, reads them back and prints the error count |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make typ` took 29 minutes of one core in the second clean-clone CI with the
-drawn column (macro_pattern, tt, extracted column, at `reltol=3e-4`, on a
-loaded 8-core machine), so it is above the 15-minute aim. That is listed in `signoff/pending`. `make test` draws the
-column first (`make layout`). Longer runs are make
+`make typ` took 14.0 CPU minutes (macro_pattern, tt, extracted column,
+with four to eight other runs on the machine), inside the 15-minute aim.
+`make test` draws the column first (`make layout`). The whole `.ci/run` took
+44.5 minutes on 8 cores and 262 CPU minutes, which is over the 200 CPU
+minutes that fit CI's 120 minutes on a two-core machine (about 135 minutes
+there). This is listed in `signoff/pending`. Longer runs are make
 targets of their own:
 
 | Command | What it does |
