@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: typ corners crossings lengths plot write-margin devices stim layout picture extract unit test clean
+.PHONY: typ corners crossings lengths plot write-margin devices stim layout picture extract access-sweep model bist bist-flow selftest datasheet unit test clean
 
 # whole macro, checkerboard and inverse, typical corner
 typ: layout
@@ -38,6 +38,12 @@ lengths:
 plot:
 	$(PYTHON) doc/plot_lengths.py --data build/lengths/spec/lengths/ss/lengths.dat \
 	  --title "lengths bench, corner ss (1.08 V, -20 C), schematic, extracted wire per cell" --out doc/lengths.png
+
+# read access at ss against temperature and supply, and doc/access.png
+access-sweep:
+	$(SIGNOFF) sim $(CONFIG) read_access -j $(JOBS) --corner ss --at temp=-20,27,85 --at vdd=1.08,1.2,1.32 --out build/access
+	$(PYTHON) doc/plot_access.py --runs build/access/spec/read_access \
+	  --title "read_access, corner ss, extracted column" --out doc/access.png
 
 # write trip of the bitcell and write driver at 0.95 V, every corner and both temperature ends
 write-margin:
@@ -69,6 +75,34 @@ extract: layout
 	$(SIGNOFF) extract signoff/column.toml baulk_column baulk_column_tile
 	$(SIGNOFF) sim signoff/column.toml column_read lbl_coupling -j $(JOBS) --out build/extract/column
 	$(SIGNOFF) sim $(CONFIG) read_access column_pattern -j $(JOBS) --out build/extract/macro
+
+# model agreement, Vmin against length with mismatch, leakage floor, and the longer Vmin study
+model:
+	$(SIGNOFF) sim $(CONFIG) model -j $(JOBS) --out build/model/agreement
+	$(SIGNOFF) sim $(CONFIG) model_vmin -j $(JOBS) --samples 2 --out build/model/vmin_lengths
+	$(SIGNOFF) sim model/design.toml floor -j $(JOBS) --corner tt,ss,ff,sf,fs --at temp=-20,27,85 --out build/model/floor
+	$(SIGNOFF) sim model/design.toml vmin -j $(JOBS) --corner tt,ss,sf --out build/model/vmin
+
+# self-test controller in Icarus, around the behavioural macro and its defective copies
+bist:
+	$(SIGNOFF) sim $(CONFIG) bist_sim --corner tt
+
+# self-test controller through the stock OpenROAD flow, slow and fast with a 5% derate
+bist-flow:
+	$(SIGNOFF) sim $(CONFIG) bist_flow --corner tt
+
+# the controller in Icarus (d_cosim) drives the transistor macro through its self-test, typical
+selftest: layout
+	mkdir -p build/selftest
+	iverilog -g2012 -s baulk_ctrl -o build/selftest/baulk_ctrl.vvp rtl/baulk_ctrl.sv
+	$(SIGNOFF) sim benches/selftest.toml selftest --corner tt -j 1 --out build/selftest/run
+
+# doc/vmin.png and doc/datasheet.md from the last sign-off run (make test)
+RUN_NAME ?= the last sign-off run
+datasheet:
+	$(PYTHON) doc/plot_vmin.py --runs build/signoff/baulk/spec/model_vmin \
+	  --title "model_vmin, $(RUN_NAME), 10,000 draws in each of 2 mismatch runs, model" --out doc/vmin.png
+	$(PYTHON) doc/datasheet.py --runs build/signoff --run-name "$(RUN_NAME)" --out doc/datasheet.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # patterns.py  stimulus and expectation files for the macro benches
 # ------------------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -261,6 +262,41 @@ def macro_start_file():
     return {"macro_start_ic.inc": "\n".join(lines) + "\n"}
 
 
+# supply group of each instance of the macro, by instance name
+SUPPLY_GROUPS = [("XTIMING", "vdd_timing"), ("XREPLICA", "vdd_replica"),
+                 ("XRDEC", "vdd_read_decoder"), ("XWDEC", "vdd_write_decoder"),
+                 ("XCOL", "vdd_columns"), ("XWRITE", "vdd_write_drivers")]
+
+
+def split_macro_file(netlist=STIM.parent.parent / "cells" / "baulk_macro.spice"):
+    # The macro with one supply pin for each block group, so the energy of each
+    # can be read. It is made from the macro's own netlist, so the two cannot
+    # differ in anything but the supply nets.
+    text = netlist.read_text()
+    body = text[text.index(".subckt baulk_macro"):text.index(".ends") + len(".ends")]
+    statements = re.sub(r"\n\+", " ", body).splitlines()
+    supplies = [net for _, net in SUPPLY_GROUPS]
+    lines = banner("macro_split.inc", "*")
+    for statement in statements:
+        words = statement.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            words[1] = "baulk_macro_split"
+            if words[-2:] != ["VDD", "VSS"]:
+                raise ValueError(f"{netlist}: the macro's last pins are not VDD VSS")
+            words = words[:-2] + [net.upper() for net in supplies] + ["VSS"]
+        elif words[0][0] == "X":
+            group = [net for prefix, net in SUPPLY_GROUPS if words[0].startswith(prefix)]
+            if len(group) != 1 or words.count("VDD") != 1:
+                raise ValueError(f"{netlist}: no single supply group for {words[0]}")
+            words[words.index("VDD")] = group[0].upper()
+        elif "VDD" in words[1:]:
+            raise ValueError(f"{netlist}: {words[0]} connects to VDD")
+        lines.append(" ".join(words))
+    return {"macro_split.inc": "\n".join(lines) + "\n"}
+
+
 def generate():
     all_pins = CONTROL_PINS + ADDRESS_PINS + DATA_PINS
     column_pins = CONTROL_PINS + ADDRESS_PINS + ["din15"]
@@ -276,6 +312,7 @@ def generate():
                              energy=[(3, "after_0000"), (4, "after_ffff")]))
     files.update(standby_file())
     files.update(macro_start_file())
+    files.update(split_macro_file())
     return files
 
 

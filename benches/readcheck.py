@@ -260,10 +260,22 @@ def stage_times(waves, reads, bit, period):
     return [(f"stage_{name}_ns", worst[name]) for name in STAGES]
 
 
-def read_energy(waves, record):
-    power = waves.column("vdd") * waves.column("ivdd")
+def read_energy(waves, record, current="ivdd"):
+    power = waves.column("vdd") * waves.column(current)
     time, power = waves.window(power, record.start, record.end)
     return float(np.trapezoid(power, time)) * 1e3      # W times ns to pJ
+
+
+def block_energies(waves, record, blocks, total):
+    # Each block's supply current is the column i_BLOCK. Together they must make
+    # up the macro's current, so a block left out of the list cannot go unseen.
+    figures = [(f"energy_{block}_{record.label}_pj", read_energy(waves, record, f"i_{block}"))
+               for block in blocks]
+    counted = sum(value for _, value in figures)
+    if not math.isclose(counted, total, rel_tol=1e-3, abs_tol=1e-4):
+        fail(f"the blocks' energies add up to {counted:.4f} pJ in {record.label}, "
+             f"the macro's to {total:.4f} pJ")
+    return figures
 
 
 #-------------------------------------------------------------------------------
@@ -278,6 +290,7 @@ def main(argv=None):
     parser.add_argument("--lbl", action="store_true")
     parser.add_argument("--stages", action="store_true")
     parser.add_argument("--energy", action="store_true")
+    parser.add_argument("--blocks", nargs="+", default=[])
     args = parser.parse_args(argv)
 
     bits = sorted(set(args.bits))
@@ -303,7 +316,13 @@ def main(argv=None):
     if args.energy:
         if not energies:
             fail(f"{args.expect}: no energy records")
-        figures += [("read_pj", read_energy(waves, record)) for record in energies]
+        for record in energies:
+            total = read_energy(waves, record)
+            figures.append(("read_pj", total))
+            if args.blocks:
+                figures += block_energies(waves, record, args.blocks, total)
+    elif args.blocks:
+        fail("--blocks needs --energy")
 
     for name, value in figures:
         if not math.isfinite(value):

@@ -758,3 +758,108 @@ slower edge opens the latch later. The access time is 0.27 ns inside the
 schematic. The lengths bench, with the extracted wire per cell, gives a
 keeper charge of at most 0.084% (ss), a droop of at most 4.3% (ff) and a
 64-cell to 8-cell delay ratio of 1.55 (ss).
+
+The energy bench gives each block group its own supply, through a copy of
+the macro that ``benches/patterns.py`` makes from ``cells/baulk_macro.spice``
+with only the supply nets renamed (``benches/stim/macro_split.inc``). The
+table below splits the read of 0xFFFF after 0x0000 (energy, tt, extracted
+column). The groups add up to the macro's 2.73 pJ.
+
+================= ===========
+Block group       Energy (pJ)
+================= ===========
+16 columns        1.760
+replica           0.427
+timing            0.348
+read decoder      0.197
+write decoder     0.001
+16 write drivers  0.000
+================= ===========
+
+The columns take 64% of it, and the replica, whose 64-cell KEN load and
+12-cell LAT column switch in every read, takes another 16%.
+
+9 Self-test controller
+----------------------
+
+``rtl/baulk_ctrl.sv`` registers requests on the rising edge of CLK and
+launches them to the macro on the falling edge, so they hold through the
+evaluate phase. Its self-test drives the macro pattern's 48 cycles, then two
+cycles that drain the last read, and raises done 50 cycles after start. It
+compares DOUT at the falling edge that follows each read.
+
+Its bench (``tests/bist/``, run by ``benches/bist_sim.py`` in Icarus) runs the
+self-test against the behavioural macro model ``rtl/baulk_macro_model.sv``
+and three defective copies of it: bit 6 of word 15 stuck at 0, bit 9 of
+word 0 stuck at 1, and word k+8 aliased onto word k. It counts a failure
+where the self-test passes a defective copy or fails the good one. It also
+checks the request trace cycle by cycle against the pattern written by
+``benches/patterns.py``, checks that every bit of every word is written and
+read at both values, that the macro pins change only at a falling edge, that
+user requests are captured only at the rising edge, and that the controller
+ignores user requests during the self-test. The reset test holds the user
+inputs unknown during reset and counts unknown outputs after it. The bench
+gave 0 failures and 0 unknown outputs, and with the planted fault
+bist_short_count (the count ends at word 14) it gave 67 failures (bist_sim).
+
+``flow/bist_flow.py`` takes the controller through the kit's stock
+OpenROAD-flow-scripts flow to a routed design and times it in one OpenROAD
+session for each corner, the slow Liberty (1.08 V, 125 C) with the flow's
+RC rules scaled up 11% and the fast one (1.32 V, -40 C) scaled down 11%, with
+a 5% derate on every cell and net. Holding the macro inputs 1 ns past the
+falling edge takes about 1 ns of delay on each of the 26 macro pins, so hold
+repair inserted 157 hold buffers after the clock tree, and it needs
+``-max_buffer_percent 100``. The worst setup slack was 10.25 ns and the
+worst hold slack 0.119 ns (fast corner), with no route violation
+(bist_flow, 1.7 minutes on two cores). The flow's own DRC, LVS and a
+gate-level simulation were not run.
+
+10 Column model
+---------------
+
+The model in ``model/`` integrates C(V) dV/dt = -(I_cell(V_RWL(t), V) +
+(N - 1) I_off(V) - I_keeper(V, t)) for the LBL from the start of the RWL
+edge, with C(V) = N C_cell(V) + C_fixed(V). Its block deck gives the read
+stack current as a DC table over RWL and LBL voltage (its RWL = 0 row is
+I_off), the keeper tables with KEN high and low, C_cell and C_fixed from a
+ramp, and the charge that the wordline edge shares into the stack. Its
+column deck, with the timing, replica, read decoder and wordline loads of
+the lengths bench, gives the far-end RWL waveform, the KEN time and the
+transistor delays. Both delays are taken from the same RWL 50% point, and
+nothing in the model is fitted to them. The table below gives the model and
+transistor delays (model, schematic with 0.24 fF/um of LBL wire).
+
+======== ================ ================ ================ ================ =========
+Corner   8 cells (ns)     16 cells (ns)    32 cells (ns)    64 cells (ns)    Error
+======== ================ ================ ================ ================ =========
+tt       0.1868, 0.1838   0.2606, 0.2584   0.4047, 0.4034   0.6912, 0.6907   1.66%
+ss       0.3074, 0.3032   0.4283, 0.4250   0.6678, 0.6653   1.1456, 1.1436   1.37%
+ff       0.1350, 0.1327   0.1908, 0.1894   0.2995, 0.2990   0.5150, 0.5152   1.74%
+sf       0.2606, 0.2551   0.3664, 0.3620   0.5763, 0.5735   0.9954, 0.9941   2.16%
+fs       0.1511, 0.1494   0.2124, 0.2114   0.3306, 0.3303   0.5638, 0.5639   1.16%
+======== ================ ================ ================ ================ =========
+
+The 8-cell read is the worst at every corner, with the model 1.2% to 2.2%
+slow. The shared stack charge comes out at -0.33 fC to -0.38 fC: the
+wordline edge pushes charge onto the LBL, and without the term the model is
+1.7% fast at tt.
+
+For Vmin, each mismatch run simulates 40 read stacks at 1.2, 1.0, 0.9, 0.8
+and 0.7 V and takes their sigma, which rises from 3% to 4% at 1.2 V to 8% to
+19% at 0.7 V. At each supply the model finds the weakest cell, as a fraction
+of the mean, whose LBL still reaches 40% of VDD before the keeper turns on,
+and 10,000 draws with a fixed seed are held against it. Because the replica
+stack tracks the cells, an 8-cell LBL needs only 11% to 16% of the nominal
+cell current, and no draw failed down to 0.7 V at any corner, so the 8-cell
+Vmin is at most 0.7 V, the lowest supply that simulates at ss. At 64 cells
+it rises to 0.93 V at sf (model_vmin, 2 mismatch runs a corner, 2026-12-24).
+The same margin is why no sizing slip of the read stack fails the row: a
+data device drawn at 0.15 um moved the 8-cell Vmin only to 0.74 V. The
+planted fault read_gate_on_qb, which gates the read data device from QB,
+takes the cell current to leakage and fails the row at every corner.
+
+The leakage floor (``make model``, floor, ff) gives a hold droop of a 64-cell
+LBL of 0.001%, 0.010% and 0.126% at -20 C, 27 C and 85 C from leakage alone,
+and a 3-sigma weak cell carries 2,850 times the leakage of 64 cells at 85 C.
+The 4.3% droop of the lengths bench comes mostly from wordline coupling
+through the selected cell, which the model leaves out.

@@ -13,8 +13,7 @@ reported each fault with its failing case. A second review of the plan added
 two cases (A1 and A2), and a review of the first landing added R9 to R13.
 Each row of the table below gives the failing case, its severity, the fix
 now in the design (or the reason for none) and the test or run that covers
-it. R11 and R12 concern the Python model, which is not built yet, and are
-not in the table. A test marked pending is not built yet and is listed in
+it. A test marked pending is not built yet and is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -60,10 +59,12 @@ not in the table. A test marked pending is not built yet and is listed in
      - A model that starts at RWL 50% and ignores the wordline edge and the
        stack-node charge is off by 15% to 20%.
      - high
-     - The model is to integrate from the start of the RWL edge with the
-       far-end wordline waveform and a current table over RWL and LBL
-       voltage.
-     - Pending: the model and row model_agreement are not built yet.
+     - The model integrates from the start of the RWL edge with the
+       far-end wordline waveform, a cell-current table over RWL and LBL
+       voltage and the stack-node charge shared at wordline rise.
+     - Row model_agreement at 8, 16, 32 and 64 cells at every corner
+       (bench model), and unit tests of a linear RC discharge and a linear
+       gate ramp against their analytic answers (``tests/test_model.py``).
    * - R5
      - A precharge that starts two gates after RCLK falls meets a wordline
        that is still open.
@@ -117,16 +118,42 @@ not in the table. A test marked pending is not built yet and is listed in
      - ``lbl_coupling`` on the extracted tile at every corner (row
        lbl_coupling), printing the extracted capacitance from the middle
        LBL to each neighbour's LBL and to its own write bitlines.
+   * - R11
+     - A model driven by the decoder bench's wordline, which carries about
+       twice the load of a read wordline, is about 22% slow at 8 cells at
+       ss, and a signed error of -3% fails a lone maximum.
+     - medium
+     - The model takes the far-end RWL waveform from the same netlist and
+       load as its transistor column read, measures both delays from the
+       same RWL 50% point and prints the error as an absolute value.
+     - Row model_agreement at every corner (bench model).
+   * - R12
+     - signoff loads the kit's mismatch only for a row with samples, so a
+       spread measured in a model bench without one is zero and all 10,000
+       draws are equal.
+     - medium
+     - A project row on the model bench, model_vmin, carries samples. In
+       each of its runs the sigma of cell current comes from 40 read stacks
+       at each supply step and feeds the 10,000 draws, and model_agreement
+       stays on the nominal run.
+     - Row model_vmin at every corner (bench model_vmin), printing the sigma
+       at each supply beside the Vmin figure. Planted fault read_gate_on_qb
+       fails it.
    * - R13
      - Checkerboard data puts equal data in words k and k+8, so a decoder
-       that ignores A3 passes the address bench. (The self-test half of
-       the case belongs to the controller, which is not built yet.)
+       that ignores A3 passes the address bench, and a self-test that
+       stops at word 14 still passes a correct macro model.
      - medium
      - The address bench writes words 0, 1, 2, 4 and 8 with their own data
        (0x0000, 0x1111, 0x2222, 0x4444, 0x8888) before any read, then
-       reads them back.
-     - Planted fault decoder_ignores_a3 fails the address row (faults of
-       the sign-off run). The self-test half is pending.
+       reads them back. The controller's bench runs the self-test against
+       defective copies of the macro model (a stuck bit in word 15 and in
+       word 0, word k+8 aliased onto word k), counts a failure where the
+       self-test passes any of them, and checks from the request trace that
+       every bit of every word is written and read at both values.
+     - Planted fault decoder_ignores_a3 fails the address row, and planted
+       fault bist_short_count fails row bist_bench (faults of the sign-off
+       run).
    * - A1
      - A decoder that ignores an address bit passes a pattern that writes
        word k and reads word k-1, because words k and k+8 hold equal data.

@@ -252,3 +252,33 @@ def test_macro_start_conditions():
     assert ".ic v(xmacro.xcol15.xcell15_q)=0 v(xmacro.xcol15.xcell15_qb)={vdd}" in lines
     assert ".ic v(xmacro.wbl15)=0 v(xmacro.wblb15)=0" in lines
     assert not any("={vdd}" in line.split()[1] for line in lines)   # every cell holds 0
+
+
+def test_split_macro_keeps_every_connection():
+    macro = (Path(patterns.__file__).parents[1] / "cells" / "baulk_macro.spice").read_text()
+    joined = re.sub(r"\n\+", " ", macro)
+    original = {line.split()[0]: line.split() for line in joined.splitlines()
+                if line.startswith(("X", "C"))}
+    split = {line.split()[0]: line.split() for line in FILES["macro_split.inc"].splitlines()
+             if line.startswith(("X", "C"))}
+    assert original.keys() == split.keys() and len(split) == 36 + 5
+    groups = dict(patterns.SUPPLY_GROUPS)
+    for name, words in split.items():
+        changed = [(a, b) for a, b in zip(original[name], words) if a != b]
+        if name.startswith("C"):
+            assert changed == []
+        else:
+            supply = next(net for prefix, net in groups.items() if name.startswith(prefix))
+            assert changed == [("VDD", supply.upper())]
+    assert "XCOL15" in split and split["XWRITE3"][-3] == "VDD_WRITE_DRIVERS"
+
+
+def test_split_macro_refuses_a_stray_instance(tmp_path):
+    netlist = tmp_path / "macro.spice"
+    netlist.write_text(".subckt baulk_macro CLK VDD VSS\nXTIMING CLK VDD VSS baulk_timing\n"
+                       "XEXTRA CLK VDD VSS baulk_timing\n.ends\n")
+    with pytest.raises(ValueError, match="XEXTRA"):
+        patterns.split_macro_file(netlist)
+    netlist.write_text(".subckt baulk_macro CLK VDD VSS\nRLEAK CLK VDD 1k\n.ends\n")
+    with pytest.raises(ValueError, match="RLEAK"):
+        patterns.split_macro_file(netlist)

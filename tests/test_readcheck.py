@@ -285,6 +285,34 @@ def test_energy_in_file_order(tmp_path, capsys):
     assert figures["read_pj"] == pytest.approx([72.0, 40.0], abs=0.01)
 
 
+def test_energy_by_block(tmp_path, capsys):
+    bench = Bench(ALTERNATE)
+    bench.columns["i_columns"] = 1e-3 * np.interp(bench.time, [89.95, 90.05, 109.95, 110.05], [0, 2, 2, 0])
+    bench.columns["i_timing"] = np.full_like(bench.time, 0.5e-3)
+    bench.columns["ivdd"] = bench.columns["i_columns"] + bench.columns["i_timing"]
+    bench.energy = [(2, 80, 120, "read"), (0, 0, 40, "idle")]
+    figures = run(bench, tmp_path, capsys, "--energy", "--blocks", "timing", "columns")
+    assert figures["read_pj"] == pytest.approx([72.0, 24.0], abs=0.01)
+    assert figures["energy_columns_read_pj"] == pytest.approx(48.0, abs=0.01)
+    assert figures["energy_timing_read_pj"] == pytest.approx(24.0, abs=0.01)
+    assert figures["energy_columns_idle_pj"] == pytest.approx(0.0, abs=0.01)
+    assert figures["energy_timing_idle_pj"] == pytest.approx(24.0, abs=0.01)
+
+
+def test_energy_by_block_misses_a_block(tmp_path, capsys):
+    bench = Bench(ALTERNATE)
+    bench.columns["i_columns"] = np.full_like(bench.time, 1e-3)
+    bench.columns["i_timing"] = np.full_like(bench.time, 0.5e-3)
+    bench.columns["ivdd"] = np.full_like(bench.time, 1.6e-3)
+    bench.energy = [(2, 80, 120, "read")]
+    for flags in (["--blocks", "timing", "columns"], ["--blocks", "timing", "replica"]):
+        with pytest.raises(SystemExit) as exit:
+            run(bench, tmp_path, capsys, "--energy", *flags)
+        assert exit.value.code != 0
+    with pytest.raises(SystemExit):
+        run(bench, tmp_path, capsys, "--blocks", "timing")
+
+
 def test_energy_without_records_fails(tmp_path, capsys):
     with pytest.raises(SystemExit) as exit:
         run(Bench(ALTERNATE), tmp_path, capsys, "--energy")
