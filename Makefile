@@ -101,7 +101,7 @@ selftest: layout
 RUN_NAME ?= the last sign-off run
 datasheet:
 	$(PYTHON) doc/plot_vmin.py --runs build/signoff/baulk/spec/model_vmin \
-	  --title "model_vmin, $(RUN_NAME), 10,000 draws in each of 2 mismatch runs, model" --out doc/vmin.png
+	  --title "model_vmin, $(RUN_NAME), 2 mismatch runs of 10,000 draws" --out doc/vmin.png
 	$(PYTHON) doc/datasheet.py --runs build/signoff --run-name "$(RUN_NAME)" --out doc/datasheet.md
 
 unit:

@@ -288,38 +288,46 @@ released write bitlines low (section 6.6).
 
 The table below lists every simulation that ``.ci/run`` makes, with the wall
 time of each run in the clean-clone ``.ci/run`` of 2026-12-24 (commit
-9b9e0f4, 8 cores). signoff ran eight simulations at once, and other runs
+745a49c, 8 cores). signoff ran eight simulations at once, and one more run
 shared the machine for part of the time, so a run's wall time is above its
-CPU time on an idle core. Each run is one ngspice thread. A run's time is
-taken from its folder, from the deck being written to the last output.
+CPU time on an idle core. Each run is one ngspice thread, and the flow of
+the controller uses two. A run's time is taken from its folder, from the
+first file written to the last.
 
 ================ ============================= ====== ============= ===========
 Bench            Runs                          Runs   Minutes a run Run-minutes
 ================ ============================= ====== ============= ===========
-column_pattern   5 corners x 8 samples at      41     3.3 to 5.5    181
+column_pattern   5 corners x 8 samples at      41     3.7 to 4.3    162
                  0.95 V, tt at 0.8 V
-macro_pattern    5 corners                     5      16.5 to 18.1  87
-column_read      5 corners (column.toml)       5      3.0 to 3.4    16
-lbl_coupling     5 corners (column.toml)       5      1.4 to 2.0    9
-read_access      ss at -20 C and 85 C          2      2.8           6
-address          tt                            1      4.8           5
-energy           tt                            1      4.6           5
-standby          ff                            1      3.9           4
-lengths          5 corners                     5      0.3           2
-faults           keeper (lengths), decoder     7      215 s and 4 s 4
-                 (address), layout (LVS)              wall in all
+macro_pattern    5 corners                     5      18.3 to 19.7  95
+column_read      5 corners (column.toml)       5      2.4 to 2.6    13
+model_vmin       5 corners x 2 samples         10     0.9 to 1.5    12
+read_access      ss at -20 C and 85 C          2      4.1 to 4.2    8
+lbl_coupling     5 corners (column.toml)       5      1.2 to 1.3    7
+address          tt                            1      3.8           4
+energy           tt                            1      2.9           3
+standby          ff                            1      2.7           3
+lengths          5 corners                     5      0.4 to 0.6    3
+model            5 corners                     5      0.4 to 0.6    2
+bist_flow        once                          1      2.1           2
+bist_sim         once                          1      under 0.1     0
+faults           keeper (lengths), decoder     17     224 s and 5 s 8
+                 (address), model_vmin,               wall in all
+                 logic (bist_sim), layout LVS
 ================ ============================= ====== ============= ===========
 
-The simulations add up to about 320 run-minutes, against about 500 in the
-first CI with the drawn column. The whole ``.ci/run`` took 44.5 minutes of
-wall time and 262 CPU minutes (``time`` of the whole run, all processes),
-against the budget of 200 CPU minutes that a two-core machine can give in
-CI's 120 minutes. On two cores it would take about 135 minutes, so CI still
-does not fit a two-core machine, and ci_budget stays in ``signoff/pending``.
-The cuts were the defined start that let the macro pattern return to the
-default tolerance (section 6.9), and the maximum steps and ``trtol`` of the
-column benches (section 5.2). ``make typ`` (macro pattern at tt) took 14.0
-CPU minutes, with four to eight other runs on the machine.
+The simulations add up to about 320 run-minutes. The whole ``.ci/run`` took
+45.2 minutes of wall time and 310 CPU minutes (``time`` of the whole run, all
+processes), against the budget of 200 CPU minutes that a two-core machine
+can give in CI's 120 minutes. On two cores it would take about 160 minutes,
+so CI does not fit a two-core machine, and ci_budget stays in
+``signoff/pending``. The previous clean-clone CI (commit 9b9e0f4, before the
+model and the controller) took 44.5 minutes and 262 CPU minutes, and the
+first one with the drawn column about 500 run-minutes. The cuts were the
+defined start that let the macro pattern return to the default tolerance
+(section 6.9), and the maximum steps and ``trtol`` of the column benches
+(section 5.2). ``make typ`` (macro pattern at tt) took 14.0 CPU minutes,
+with four to eight other runs on the machine.
 
 Three attempts at the column pattern, the largest item, are recorded in
 section 5.2: ``reltol=1e-3`` (one sample stopped, not used), a 10 ns maximum
@@ -327,7 +335,8 @@ step (6% to 7% fewer iterations, used) and ``trtol=10`` (11% to 16% fewer,
 used). The rest of its time is device evaluation on 915 MOS devices, 406 of
 them in the two decoders and 212 in the replica. A smaller deck around the
 same column would change what the bench simulates and needs its own
-comparison before it stands in.
+comparison before it stands in. ``make selftest`` (16.5 CPU minutes) stays
+out of CI for the same reason.
 
 5.2 Solver settings
 ~~~~~~~~~~~~~~~~~~~
@@ -813,6 +822,19 @@ repair inserted 157 hold buffers after the clock tree, and it needs
 worst hold slack 0.119 ns (fast corner), with no route violation
 (bist_flow, 1.7 minutes on two cores). The flow's own DRC, LVS and a
 gate-level simulation were not run.
+
+``make selftest`` runs the controller in Icarus through ngspice's d_cosim,
+driving the transistor macro (extracted column) at tt through kit buffers
+with 100 ps edges, and reading DOUT back through bridges at VDD/2. It runs
+reset, start and the whole self-test, and measures done and pass at
+2,230 ns. On 2026-12-24 it gave done = 1 and pass = 1 in 16.5 CPU minutes,
+with a CI run sharing the machine (selftest, tt). ngspice lowers ``trtol`` to
+1 for XSPICE devices, which made a first run take 29 minutes, so the deck
+sets ``xtrtol=7`` as the other macro benches have. A copy of the deck with
+bit 6 of word 15 held at 0 through 100 ohm read 0x5515 from word 15, and the
+controller cleared pass (done = 1, pass = 0), at both ``trtol`` values. The
+run stays out of CI, because it would add about 16 CPU minutes to a budget
+that is already exceeded (section 5.1).
 
 10 Column model
 ---------------

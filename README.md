@@ -73,14 +73,14 @@ The macro pins are given below.
 ## 3 Results
 
 The figures below come from the clean-clone `.ci/run` of 2026-12-24
-(commit 9b9e0f4). Every bench that holds a column simulates the extracted
-critical column (capacitance only) in each of its places, and the other
-blocks are schematics with junction areas and estimated wire loads. signoff
-marks such a row "met on the schematic", because not every block is drawn.
-`signoff run signoff/column.toml` ended in SIGNOFF PASS, and `signoff run
-signoff/baulk.toml` in SIGNOFF OPEN, with only rows of parts that were not
-yet built in that run open. Rows that are not met, and parts that are not
-built, are listed in `signoff/pending`.
+(commit 745a49c), in which `signoff run` ended in SIGNOFF PASS for both
+`signoff/baulk.toml` and `signoff/column.toml`. Every bench that holds a
+column simulates the extracted critical column (capacitance only) in each of
+its places, and the other blocks are schematics with junction areas and
+estimated wire loads. signoff marks such a row "met on the schematic",
+because not every block is drawn. The datasheet, `doc/datasheet.md`, is
+written by `make datasheet` from the same run and gives the figures at each
+corner. What is still open is listed in `signoff/pending`.
 
 The table below holds one line for each row of the two configurations, with
 the worst figure over the row's corners and samples.
@@ -99,16 +99,19 @@ the worst figure over the row's corners and samples.
 | address | 0 errors | 0 errors | address, tt | extracted column |
 | column_function | 0 errors | 0 errors at every corner | column_read (column.toml) | extracted column |
 | lbl_coupling | at most 20% | 8.25% | lbl_coupling, ff (column.toml) | extracted tile |
-| model_agreement | at most 10% | not built | pending | |
+| model_agreement | at most 10% | 2.16% | model, sf (1.16% to 2.16% at the five corners) | model |
+| model_vmin (project row) | at most 0.95 V | at most 0.70 V, the lowest supply simulated | model_vmin, every corner, 2 mismatch runs | model |
 | read_low_supply (stretch) | 0 errors | 0 errors, LBL 0.582 ns | column_pattern, tt, 0.8 V | extracted column |
 | length_delay_ratio (stretch) | at most 2 | 1.55 | lengths, ss | schematic, extracted wire per cell |
-| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | as locked | not built | pending | |
+| bist_bench, bist_reset | 0 | 0 failures, 0 unknown outputs | bist_sim (Icarus) | RTL |
+| bist_setup_slack, bist_hold_slack, bist_route | at least 0 ns, at least 0 ns, 0 | 10.25 ns, 0.119 ns, 0 violations | bist_flow, slow and fast with a 5% derate | routed controller |
 
-Both planted faults of the macro (conventional_keeper, decoder_ignores_a3 on
-the address row) and the layout fault of the column (open_rbl_contact, LVS)
-were caught in that run. The drawn tile is shown below on its side, with
-the bitcells at both ends and the periphery row in the middle (`make
-picture`, from `layout/column.py`).
+Every planted fault was caught in that run: conventional_keeper
+(keeper_charge), decoder_ignores_a3 (address), read_gate_on_qb (model_vmin),
+bist_short_count (bist_bench) and the layout fault open_rbl_contact (LVS).
+The drawn tile is shown below on its side, with the bitcells at both ends
+and the periphery row in the middle (`make picture`, from
+`layout/column.py`).
 
 ![Three-column tile, words 0-7 left, periphery row, words 8-15 right](doc/column_layout.png)
 
@@ -137,9 +140,9 @@ Two commands do all the work on a fresh clone, from the project root:
 `make typ` took 14.0 CPU minutes (macro_pattern, tt, extracted column,
 with four to eight other runs on the machine), inside the 15-minute aim.
 `make test` draws the column first (`make layout`). The whole `.ci/run` took
-44.5 minutes on 8 cores and 262 CPU minutes, which is over the 200 CPU
-minutes that fit CI's 120 minutes on a two-core machine (about 135 minutes
-there). This is listed in `signoff/pending`. Longer runs are make
+45 minutes on 8 cores and 310 CPU minutes, which is over the 200 CPU minutes
+that fit CI's 120 minutes on a two-core machine (about 160 minutes there).
+This is listed in `signoff/pending`. Longer runs are make
 targets of their own:
 
 | Command | What it does |
