@@ -415,7 +415,10 @@ def document(macro, column, run_name):
             "checkerboard, writes the inverse to word k while reading word k+1 for its old data, "
             "and reads every word back. Its ports are listed below.", CONTROLLER_PINS,
             "The figures below come from the Icarus bench and the kit's stock OpenROAD flow "
-            "(bist_sim and bist_flow).", bist_figures(macro))
+            "(bist_sim and bist_flow).", bist_figures(macro),
+            "In `make selftest` the controller runs in Icarus through ngspice's d_cosim and "
+            "drives the transistor macro at tt through the whole self-test. Its run of 2026-12-24 "
+            "gave done = 1 and pass = 1 (selftest, extracted column, outside the sign-off run).")
 
     section("Planted faults",
             "Each planted fault is a patch that the sign-off run applies to a copy of the "

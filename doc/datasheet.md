@@ -177,6 +177,8 @@ The figures below come from the Icarus bench and the kit's stock OpenROAD flow (
 | Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.119 |
 | Detailed-route violations | 0 | 0 |
 
+In `make selftest` the controller runs in Icarus through ngspice's d_cosim and drives the transistor macro at tt through the whole self-test. Its run of 2026-12-24 gave done = 1 and pass = 1 (selftest, extracted column, outside the sign-off run).
+
 ## 11 Planted faults
 
 Each planted fault is a patch that the sign-off run applies to a copy of the project. The slips are listed first, then what caught each in the last run.
