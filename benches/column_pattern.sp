@@ -51,10 +51,10 @@ CLOAD15  dout15  0       10f
 .ic v(xcol.xcell15.q)=0
 .ic v(wbl15)=0 v(wblb15)=0
 
-* reltol 3e-4, trtol 10 and a 10 ns maximum step kept every error count and moved
-* the LBL delay by less than 2% against reltol 1e-4 and the 2 ns print step, at
-* the five corners and in the samples at sf (doc/design_notes.rst, section 5.2).
-* At reltol 1e-3 one sample at sf stopped with timestep too small.
+* Against reltol 1e-4, reltol 3e-4 moved the LBL delay by at most 1.1% (schematic
+* column), and trtol 10 with a 10 ns maximum step by at most 0.8% more (extracted
+* column), with every error count kept, at the five corners and in the samples at
+* sf (doc/design_notes.rst, section 5.2). At reltol 1e-3 one sample at sf stopped.
 .option reltol=3e-4 trtol=10
 .tran 2n 3310n 0 10n
 .control

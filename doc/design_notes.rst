@@ -368,8 +368,9 @@ Most of the column pattern's time points sit in the 5 ns after each clock
 edge; the rest of each 100 ns cycle ran at the 2 ns print step, which caps the
 internal step (17% of 7,768 accepted points at tt, 0.95 V). A maximum step of
 10 ns was compared with it, without mismatch, at 0.95 V and ``reltol=3e-4``
-(column_pattern, extracted column, runs of one configuration started
-together on a shared machine, iteration counts from ngspice's ``rusage``).
+(column_pattern, extracted column, scratch copies of the deck run on
+2026-12-24, started together on a shared machine, iteration counts from
+ngspice's ``rusage``).
 
 ======== ================== ================== ===========
 Corner   2 ns (iter., ns)   10 ns (iter., ns)  LBL move
@@ -408,7 +409,7 @@ moved the LBL delay by 1.0%, and was not tried further. The bench runs at
 The column read of ``signoff/column.toml`` (25 MHz, default tolerance) had
 its internal step capped at its 0.5 ns print step. The table below compares
 it with a 5 ns maximum step, and with ``trtol=10`` on top (column_read,
-extracted column, runs started together).
+extracted column, scratch copies of the deck run together on 2026-12-24).
 
 ======== =============== =============== =============== ======================
 Corner   0.5 ns (iter.)  5 ns (iter.)    5 ns, trtol 10  LBL (ns)
@@ -772,7 +773,8 @@ The energy bench gives each block group its own supply, through a copy of
 the macro that ``benches/patterns.py`` makes from ``cells/baulk_macro.spice``
 with only the supply nets renamed (``benches/stim/macro_split.inc``). The
 table below splits the read of 0xFFFF after 0x0000 (energy, tt, extracted
-column). The groups add up to the macro's 2.73 pJ.
+column, clean-clone CI of 2026-12-24, commit 745a49c). The groups add up to
+the macro's 2.73 pJ, the figure that the single-supply bench gave before.
 
 ================= ===========
 Block group       Energy (pJ)
@@ -809,7 +811,8 @@ user requests are captured only at the rising edge, and that the controller
 ignores user requests during the self-test. The reset test holds the user
 inputs unknown during reset and counts unknown outputs after it. The bench
 gave 0 failures and 0 unknown outputs, and with the planted fault
-bist_short_count (the count ends at word 14) it gave 67 failures (bist_sim).
+bist_short_count (the count ends at word 14) it gave 67 failures (bist_sim,
+clean-clone CI of 2026-12-24, commit 745a49c).
 
 ``flow/bist_flow.py`` takes the controller through the kit's stock
 OpenROAD-flow-scripts flow to a routed design and times it in one OpenROAD
@@ -820,7 +823,7 @@ falling edge takes about 1 ns of delay on each of the 26 macro pins, so hold
 repair inserted 157 hold buffers after the clock tree, and it needs
 ``-max_buffer_percent 100``. The worst setup slack was 10.25 ns and the
 worst hold slack 0.119 ns (fast corner), with no route violation
-(bist_flow, 1.7 minutes on two cores). The flow's own DRC, LVS and a
+(bist_flow, clean-clone CI of 2026-12-24, commit 745a49c, 2.1 minutes). The flow's own DRC, LVS and a
 gate-level simulation were not run.
 
 ``make selftest`` runs the controller in Icarus through ngspice's d_cosim,
@@ -849,7 +852,8 @@ column deck, with the timing, replica, read decoder and wordline loads of
 the lengths bench, gives the far-end RWL waveform, the KEN time and the
 transistor delays. Both delays are taken from the same RWL 50% point, and
 nothing in the model is fitted to them. The table below gives the model and
-transistor delays (model, schematic with 0.24 fF/um of LBL wire).
+transistor delays (model, schematic with 0.24 fF/um of LBL wire, clean-clone
+CI of 2026-12-24, commit 745a49c).
 
 ======== ================ ================ ================ ================ =========
 Corner   8 cells (ns)     16 cells (ns)    32 cells (ns)    64 cells (ns)    Error
@@ -874,13 +878,16 @@ and 10,000 draws with a fixed seed are held against it. Because the replica
 stack tracks the cells, an 8-cell LBL needs only 11% to 16% of the nominal
 cell current, and no draw failed down to 0.7 V at any corner, so the 8-cell
 Vmin is at most 0.7 V, the lowest supply that simulates at ss. At 64 cells
-it rises to 0.93 V at sf (model_vmin, 2 mismatch runs a corner, 2026-12-24).
+it rises to 0.93 V at sf (model_vmin, 2 mismatch runs a corner, clean-clone
+CI of 2026-12-24, commit 745a49c).
 The same margin is why no sizing slip of the read stack fails the row: a
-data device drawn at 0.15 um moved the 8-cell Vmin only to 0.74 V. The
+data device drawn at 0.15 um moved the 8-cell Vmin only to 0.74 V
+(model_vmin on a patched scratch copy, ss and sf, 2 mismatch runs, 2026-12-24). The
 planted fault read_gate_on_qb, which gates the read data device from QB,
 takes the cell current to leakage and fails the row at every corner.
 
-The leakage floor (``make model``, floor, ff) gives a hold droop of a 64-cell
+The leakage floor (floor bench of ``make model``, ff, one run at each
+temperature on 2026-12-24) gives a hold droop of a 64-cell
 LBL of 0.001%, 0.010% and 0.126% at -20 C, 27 C and 85 C from leakage alone,
 and a 3-sigma weak cell carries 2,850 times the leakage of 64 cells at 85 C.
 The 4.3% droop of the lengths bench comes mostly from wordline coupling

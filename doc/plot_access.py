@@ -7,9 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_style import finish, new_figure  # noqa: E402
 
 RUN = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0-9.]+)$")
 ACCESS = re.compile(r"^access_ns = ([0-9.]+)$", re.MULTILINE)
@@ -40,18 +39,14 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/access.png")
     args = parser.parse_args(argv)
 
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axis = new_figure()
     for (corner, vdd), values in sorted(read_runs(args.runs).items()):
         temps, access = zip(*values)
         axis.plot(temps, access, "o-", label=f"{corner}, {vdd:.2f} V")
     axis.axhline(4.0, color="k", linestyle="--", linewidth=0.8, label="limit at ss, 1.08 V")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("CLK to DOUT (ns)")
-    axis.set_title(args.title, fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    finish(figure, axis, args.title, args.out)
 
 
 if __name__ == "__main__":

@@ -6,9 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_style import finish, new_figure  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from readcheck import Waves  # noqa: E402
@@ -25,7 +24,7 @@ def main(argv=None):
     window = (waves.time > 9.5) & (waves.time < 16)
     time = waves.time[window]
 
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axis = new_figure()
     for case, label in [("d8", "8 cells"), ("d16", "16 cells"), ("d32", "32 cells"),
                         ("d64", "64 cells"), ("w64", "64 cells, 3-sigma weak cell"),
                         ("h64", "64 cells, held high")]:
@@ -35,11 +34,7 @@ def main(argv=None):
 
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title(args.title, fontsize=9)
-    axis.legend(fontsize=7, loc="center right")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    finish(figure, axis, args.title, args.out, loc="center right")
 
 
 if __name__ == "__main__":

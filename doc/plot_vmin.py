@@ -7,9 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_style import finish, new_figure  # noqa: E402
 
 LENGTHS = [8, 16, 32, 64]
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -48,7 +47,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     worst = read_runs(args.runs)
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axis = new_figure()
     for corner in CORNERS:
         points = [(n, *worst[(corner, n)]) for n in LENGTHS if (corner, n) in worst]
         if not points:
@@ -63,11 +62,7 @@ def main(argv=None):
     axis.set_xticks(LENGTHS, [str(n) for n in LENGTHS])
     axis.set_xlabel("cells on the LBL")
     axis.set_ylabel("Vmin (V), open marker: upper bound")
-    axis.set_title(args.title, fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
+    finish(figure, axis, args.title, args.out)
 
 
 if __name__ == "__main__":
