@@ -66,14 +66,16 @@ def test_clock_samples():
     assert level("column_pattern", "clk", 60.1) == 0
 
 
-def test_inputs_change_before_the_rise():
-    # cycle 1 of macro_pattern changes inputs at 40 ns and rises at 50 ns
-    assert level("macro_pattern", "din0", 39.99) == VDD      # word 0 gets 0x5555
-    assert level("macro_pattern", "din0", 40.1) == 0         # word 1 gets 0xAAAA
-    assert level("macro_pattern", "re", 39.99) == 0
-    assert level("macro_pattern", "re", 40.1) == VDD
-    assert level("column_pattern", "din15", 84.99) == 0
-    assert level("column_pattern", "din15", 85.1) == VDD     # 100 ns period, quarter before 110 ns
+def test_inputs_change_one_ns_after_the_fall():
+    # cycle 1 of macro_pattern rises at 50 ns, after a fall at 30 ns
+    assert level("macro_pattern", "din0", 30.99) == VDD      # word 0 gets 0x5555
+    assert level("macro_pattern", "din0", 31.1) == 0         # word 1 gets 0xAAAA
+    assert level("macro_pattern", "re", 30.99) == 0
+    assert level("macro_pattern", "re", 31.1) == VDD
+    assert level("column_pattern", "din15", 60.99) == 0
+    assert level("column_pattern", "din15", 61.1) == VDD     # 100 ns period, fall at 60 ns
+    assert patterns.launch(50_000, 40_000) == 31_000
+    assert patterns.launch(10_000, 40_000) == 0
 
 
 def bus(name, prefix, width, time):
@@ -192,8 +194,8 @@ def test_column_pattern_drives_bit_15_only():
 
 def test_driver_netlist():
     text = FILES["read_access.inc"]
-    assert re.search(r"^Rwa2\s+wa2_src\s+wa2_in\s+1k$", text, re.M)
-    assert re.search(r"^Xwa2_drv\s+wa2\s+wa2_in\s+vdrv\s+0\s+sg13g2_buf_1$", text, re.M)
+    assert re.search(r"^Rwa2\s+wa2_src\s+wa2\s+1k$", text, re.M)
+    assert not re.search(r"sg13g2_buf", text)
 
 
 def test_edges_are_100_ps():
@@ -216,7 +218,7 @@ def test_read_access_and_energy_records():
     energy = [line.split() for line in FILES["energy.expect"].splitlines() if line.startswith("energy")]
     assert energy == [["energy", "3", "120", "160", "after_0000"],
                       ["energy", "4", "160", "200", "after_ffff"]]
-    assert level("energy", "we", 80.1) == 0                   # reads only from cycle 2
+    assert level("energy", "we", 71.1) == 0                   # reads only from cycle 2
 
 
 def test_standby_initial_conditions():
@@ -239,7 +241,7 @@ def test_pins_start_at_their_first_level():
     assert din_values[0] == VDD and din_times[1] > 0.1          # word 0 gets 0x5555
     assert pwl("macro_pattern", "din1")[1][0] == 0
     re_times, re_values = pwl("macro_pattern", "re")
-    assert re_values[0] == 0 and re_times[1] == 40 and re_values[2] == VDD
+    assert re_values[0] == 0 and re_times[1] == 31 and re_values[2] == VDD
     assert patterns.pwl_points([(0, 1), (500, 0)], 1000) == [(0, 1), (500, 1), (600, 0), (1000, 0)]
     assert patterns.pwl_points([(0, 0), (500, 1)], 1000) == [(0, 0), (500, 0), (600, 1), (1000, 1)]
     assert patterns.pwl_points([(200, 1)], 1000) == [(0, 0), (200, 0), (300, 1), (1000, 1)]
