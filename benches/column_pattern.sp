@@ -56,9 +56,9 @@ CLOAD15  dout15  0       10f
 * column), with every error count kept, at the five corners and in the samples at
 * sf (doc/design_notes.rst, section 5.2). At reltol 1e-3 one sample at sf stopped.
 * At this tolerance trapezoidal integration moved the LBL delays of gear by at most
-* 1.3%, and trtol 20 then by at most 3.1%. trtol 30 moved one by 20%, and at the
-* default tolerance trapezoidal integration moves them by up to 20%.
-.option method=trap reltol=3e-4 trtol=20
+* 1.3%. At the default tolerance it moves them by up to 20%, and trtol 20 moved one
+* sample by 5.1%.
+.option method=trap reltol=3e-4 trtol=10
 .tran 2n 3310n 0 10n
 .control
 set num_threads=1
