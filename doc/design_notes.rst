@@ -288,54 +288,67 @@ released write bitlines low (section 6.6).
 
 The table below lists every simulation that ``.ci/run`` makes, with the wall
 time of each run in the clean-clone ``.ci/run`` of 2026-12-24 (commit
-745a49c, 8 cores). signoff ran eight simulations at once, and one more run
-shared the machine for part of the time, so a run's wall time is above its
-CPU time on an idle core. Each run is one ngspice thread, and the flow of
-the controller uses two. A run's time is taken from its folder, from the
-first file written to the last.
+3f5d030) pinned to two cores, as on a two-core machine, so that signoff ran
+two simulations at once. Another CI shared the machine for its first hour,
+which slowed the runs of that hour by about a third. Each run is one ngspice
+thread, and the flow of the controller uses two. A run's time is taken from
+its folder, from the first file written to the last. The last column gives
+the same figure for the eight-core CI of commit 745a49c.
 
-================ ============================= ====== ============= ===========
-Bench            Runs                          Runs   Minutes a run Run-minutes
-================ ============================= ====== ============= ===========
-column_pattern   5 corners x 8 samples at      41     3.7 to 4.3    162
+================ ============================= ====== ============= =========== ===========
+Bench            Runs                          Runs   Minutes a run Run-minutes 745a49c
+================ ============================= ====== ============= =========== ===========
+column_pattern   5 corners x 8 samples at      41     1.9 to 3.5    108         162
                  0.95 V, tt at 0.8 V
-macro_pattern    5 corners                     5      18.3 to 19.7  95
-column_read      5 corners (column.toml)       5      2.4 to 2.6    13
-model_vmin       5 corners x 2 samples         10     0.9 to 1.5    12
-read_access      ss at -20 C and 85 C          2      4.1 to 4.2    8
-lbl_coupling     5 corners (column.toml)       5      1.2 to 1.3    7
-address          tt                            1      3.8           4
-energy           tt                            1      2.9           3
-standby          ff                            1      2.7           3
-lengths          5 corners                     5      0.4 to 0.6    3
-model            5 corners                     5      0.4 to 0.6    2
-bist_flow        once                          1      2.1           2
-bist_sim         once                          1      under 0.1     0
-faults           keeper (lengths), decoder     17     224 s and 5 s 8
-                 (address), model_vmin,               wall in all
+macro_pattern    5 corners                     5      12.8 to 16.6  75          95
+model_vmin       5 corners x 2 samples         10     0.7 to 1.7    11          12
+column_read      5 corners (column.toml)       5      1.8 to 2.0    10          13
+read_access      ss at -20 C and 85 C          2      4.0 to 4.4    8           8
+lbl_coupling     5 corners (column.toml)       5      1.0 to 1.1    5           7
+address          tt                            1      3.0           3           4
+bist_flow        once                          1      2.7           3           2
+lengths          5 corners                     5      0.4 to 0.6    3           3
+energy           tt                            1      2.2           2           3
+standby          ff                            1      2.2           2           3
+model            5 corners                     5      0.3 to 0.5    2           2
+bist_sim         once                          1      under 0.1     0           0
+faults           keeper (lengths), decoder     17     529 s wall    about 17    8
+                 (address), model_vmin,               on 2 cores
                  logic (bist_sim), layout LVS
-================ ============================= ====== ============= ===========
+================ ============================= ====== ============= =========== ===========
 
-The simulations add up to about 320 run-minutes. The whole ``.ci/run`` took
-45.2 minutes of wall time and 310 CPU minutes (``time`` of the whole run, all
-processes), against the budget of 200 CPU minutes that a two-core machine
-can give in CI's 120 minutes. On two cores it would take about 160 minutes,
-so CI does not fit a two-core machine, and ci_budget stays in
-``signoff/pending``. The previous clean-clone CI (commit 9b9e0f4, before the
-model and the controller) took 44.5 minutes and 262 CPU minutes, and the
-first one with the drawn column about 500 run-minutes. The cuts were the
-defined start that let the macro pattern return to the default tolerance
-(section 6.9), and the maximum steps and ``trtol`` of the column benches
-(section 5.2). ``make typ`` (macro pattern at tt) took 14.0 CPU minutes,
-with four to eight other runs on the machine.
+That CI was green, with SIGNOFF PASS for both configurations, in 126
+minutes of wall time and 243 CPU minutes (``time`` of the whole run, all
+processes). It does not fit the budget of 200 CPU minutes, nor CI's 120
+minutes on two cores. The eight-core CI of the same commit, pinned to six
+cores beside it, took 62.6 minutes and 281 CPU minutes; the unchanged
+benches ran about 45% slower there than in the CI of commit 745a49c, so the
+CPU time of a run depends on the load of the machine as much as on the
+solver. The cuts since commit 745a49c are trapezoidal integration in both
+pattern benches, pins driven through 1 kohm without kit buffers and launched
+1 ns after the falling edge (section 5.2).
 
-Three attempts at the column pattern, the largest item, are recorded in
-section 5.2: ``reltol=1e-3`` (one sample stopped, not used), a 10 ns maximum
-step (6% to 7% fewer iterations, used) and ``trtol=10`` (11% to 16% fewer,
-used). The rest of its time is device evaluation on 915 MOS devices, 406 of
-them in the two decoders and 212 in the replica. A smaller deck around the
-same column would change what the bench simulates and needs its own
-comparison before it stands in. ``make selftest`` (16.5 CPU minutes) stays
+The macro pattern at ``trtol=10`` (commit f124d6d) took 9.5 to 10.4 minutes
+a run in a two-core CI that was stopped after its column pattern (commit
+219d3dd, section 5.2), against 12.8 to 16.6 above. The clean-clone CI of
+commit f124d6d on eight cores had not finished when this section was
+written, so no CPU total of it is given here.
+
+The two pattern rows set a floor that no further setting tried here lowers.
+They need 41 column-pattern runs and 5 macro-pattern runs, because the rows,
+corners and samples are fixed. At the fastest settings that keep every
+printed delay within 5% (section 5.2), a column-pattern run takes about 2
+CPU minutes on a quiet core and a macro-pattern run about 10, so the two
+take about 130 CPU minutes, and the other 47 runs, the faults' 17 reruns and
+the column configuration about 60 more. The time of both is device
+evaluation, 92% of the column pattern's, on 915 PSP devices in the column
+pattern (406 in the two decoders, 212 in the replica, both product blocks
+that the plan puts in the bench) and about 3,500 in the macro. Attempts on
+the column pattern, all recorded in section 5.2: ``reltol=1e-3`` (a sample
+stopped), a 10 ns maximum step (used), ``trtol=10`` (used), ``chgtol``
+(+3.7% to +18%), trapezoidal integration (used), ``trtol`` 15 to 30 with it
+(+5.1% in one sample at 20), the kit buffers replaced (used) and the pins
+launched after the fall (used). ``make selftest`` (16.5 CPU minutes) stays
 out of CI for the same reason.
 
 5.2 Solver settings
@@ -444,6 +457,83 @@ error and none stopped, in 872 s to 931 s of wall time against 966 s to
 1,229 s at the default, with about ten runs sharing the machine in both. That
 gain of about a tenth was too close to the spread of the load to measure, and
 the bench keeps the default ``trtol``.
+
+Trapezoidal integration was then compared with gear on the two pattern
+benches, with ngspice's iteration counts (scratch copies of the signoff decks
+and ``signoff sim`` runs of 2026-12-24, extracted column, stimulus as in the
+CI of commit 745a49c). At ``reltol=3e-4`` it left the column pattern's LBL
+delay as it was: 0.5030 ns both ways in sample 1 at ss and 0.95 V, in 28,853
+iterations against 35,362, and within 0.03% to 0.90% in
+all 8 samples at tt, with 0 errors in every run (column_pattern, tt and ss,
+0.95 V). The table below gives the other corners.
+
+======== ==================== ==================== ======================
+Corner   Gear, samples 1, 2   Trap, samples 1, 2   Trap, no mismatch
+======== ==================== ==================== ======================
+ss       0.5030, 0.5095 ns    0.5030, 0.5092 ns    0.4579 ns (gear 0.4588)
+ff       0.2506, 0.2593 ns    0.2481, 0.2563 ns    0.2349 ns (gear 0.2363)
+sf       0.3974, 0.4023 ns    0.3923, 0.4015 ns    0.3631 ns (gear 0.3654)
+fs       0.3122, 0.3206 ns    0.3108, 0.3187 ns    0.2915 ns (gear 0.2929)
+======== ==================== ==================== ======================
+
+The gear samples are those of the clean-clone CI of commit f37dad2 and the
+gear runs without mismatch those of the table above on ``trtol``. Every run
+read without error, and no delay moved by more than 1.3%.
+
+The whole macro pattern with trapezoidal integration at the default
+tolerance read without error at all five corners and none stopped
+(macro_pattern, extracted column); at tt it took 25,767 iterations against
+33,538, and the DOUT crossings of the two runs lay within 156 ps of each
+other. Both pattern benches use it. At the default tolerance it moved
+printed delays of other benches too far: the column read's LBL delay at ss by
++19.8%, the 64-cell droop at ff by +6.4% and the read energy by +3.9%
+(column_read, lengths and energy, same runs). Those benches keep gear.
+
+A larger charge tolerance was tried on the column pattern as well (sample 1,
+ss, 0.95 V, gear). ``chgtol=1e-13`` took 36% of the iterations off but moved
+the LBL delay by +3.7%, ``chgtol=1e-12`` by +18%, and with trapezoidal
+integration ``chgtol=1e-13`` stopped 3.12 us into the run. None is used.
+
+Two changes to the stimulus took more off. The kit buffer in front of each
+pin was replaced by the 100 ps ramp behind 1 kohm that drove the buffer,
+which the plan allows: the column pattern at ss, sample 1, then took 26,003
+iterations against 28,853 and gave 0.4897 ns. And every address, data and
+control pin now changes 1 ns after the falling edge before its cycle, as the
+controller launches them, in place of a quarter period before the rise, so
+the two events of the low phase fall together: 24,369 iterations, 0.4896 ns,
+0 errors. This also makes every pattern bench check the 1 ns hold that the
+datasheet gives. Together the three changes take 31% of the column pattern's
+iterations off.
+
+The clean-clone CI of these changes (commit 3f5d030) was still over the
+budget (section 5.1), so the truncation-error factor was raised once more,
+with trapezoidal integration. In sample 1 at ss, 0.95 V, ``trtol=15`` took
+10% of the iterations off and moved the LBL delay by -2.1%, ``trtol=20``
+19% and -3.1%, and ``trtol=30`` 28% but +20%, so the step control no longer
+resolved the LBL edge there. The table below compares ``trtol=20`` with the
+bench of commit 3f5d030 in sample 1 at every corner (column_pattern, 0.95 V,
+scratch copies of that CI's decks).
+
+======== ================== ================== ===========
+Corner   trtol 10 (ns)      trtol 20 (ns)      LBL move
+======== ================== ================== ===========
+tt       0.3448             0.3342             -3.1%
+ss       0.4896             0.4743             -3.1%
+ff       0.2502             0.2491             -0.4%
+sf       0.3888             0.3837             -1.3%
+fs       0.3081             0.3118             +1.2%
+======== ================== ================== ===========
+
+Every run read without error. In the 40 samples of the clean-clone CI of
+``trtol=20`` (commit 219d3dd, stopped after its column pattern), against
+those of commit 3f5d030, the LBL delay moved by -4.55% to +5.13%, with 0
+errors in every sample. The move of sample 8 at ff is above 5%, so the
+setting does not stand and the bench stays at ``trtol=10``. The macro
+pattern runs with trapezoidal integration at ``trtol=10``, with which it
+again read without error at all five corners and none stopped
+(macro_pattern, same CI), in 9.5 to 10.4 minutes a run on a two-core run
+against 12.8 to 16.6 minutes at ``trtol=7`` in the two-core CI of commit
+3f5d030, which shared the machine with another CI for its first hour.
 
 6 Design failures
 -----------------
@@ -599,6 +689,17 @@ it (uic) and starts from the ``.ic`` values, and the run takes 2.7 minutes.
 It gives 0.767 uA for the leakiest data against 0.771 uA on the schematic,
 with no data state lost and a drift of at most 0.011% over the last 100 ns
 (standby, ff, extracted column, one run of the mended deck outside CI).
+
+6.11 Read energy window moved with the pin launch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the pins were moved to change 1 ns after the falling edge (section
+5.2), the energy window of each read, which started at the pin change, moved
+with them and ended 1 ns after the fall, in the middle of the precharge that
+follows the read. The read energy fell from 2.73 pJ to 2.12 pJ (energy, tt,
+extracted column), the columns' share from 1.76 pJ to 1.15 pJ. The window
+again starts a quarter period before the rise and holds the whole precharge,
+and the bench gives 2.72 pJ (energy, tt, run of commit 3f5d030 outside CI).
 
 7 Crossings
 -----------

@@ -105,7 +105,8 @@ it. A test marked pending is not built yet and is listed in
      - Every run that ``.ci/run`` makes is timed and listed. The column
        pattern runs 33 cycles, the address row runs at tt alone, and a
        solver setting stands only after a side-by-side at all five
-       corners.
+       corners. The total is still over the budget, and ci_budget stays
+       in ``signoff/pending``.
      - CPU table and clean-clone wall time in section 5 of
        ``doc/design_notes.rst``.
    * - R10

@@ -73,7 +73,7 @@ The macro pins are given below.
 ## 3 Results
 
 The figures below come from the clean-clone `.ci/run` of 2026-12-24
-(commit 745a49c), in which `signoff run` ended in SIGNOFF PASS for both
+(commit 3f5d030), in which `signoff run` ended in SIGNOFF PASS for both
 `signoff/baulk.toml` and `signoff/column.toml`. Every bench that holds a
 column simulates the extracted critical column (capacitance only) in each of
 its places, and the other blocks are schematics with junction areas and
@@ -89,19 +89,19 @@ the worst figure over the row's corners and samples.
 |---|---|---|---|---|
 | function_typ | 0 errors | 0 errors | macro_pattern, tt | extracted column |
 | function_corners | 0 errors | 0 errors at every corner | macro_pattern, every corner | extracted column |
-| read_access | at most 4.0 ns | 3.73 ns | read_access, ss, -20 C (3.65 ns at 85 C) | extracted column |
+| read_access | at most 4.0 ns | 3.77 ns | read_access, ss, -20 C (3.63 ns at 85 C) | extracted column |
 | keeper_charge | at most 5% | 0.084% | lengths, ss, worst of 8 to 64 cells and the 3-sigma weak cell | schematic, extracted wire per cell |
 | hold_droop | at most 30% | 4.3% | lengths, ff | schematic, extracted wire per cell |
 | hold_output | 0 errors | 0 errors | lengths, ff | schematic, extracted wire per cell |
-| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.527 ns | column_pattern, 0.95 V, every corner, 8 samples each | extracted column |
-| read_energy | at most 3 pJ | 2.73 pJ after 0x0000, 2.16 pJ after 0xFFFF | energy, tt | extracted column |
+| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.534 ns | column_pattern, 0.95 V, every corner, 8 samples each | extracted column |
+| read_energy | at most 3 pJ | 2.72 pJ after 0x0000, 2.16 pJ after 0xFFFF | energy, tt | extracted column |
 | standby_leakage | at most 1.5 uA | 0.767 uA (all ones) | standby, ff | extracted column |
 | address | 0 errors | 0 errors | address, tt | extracted column |
 | column_function | 0 errors | 0 errors at every corner | column_read (column.toml) | extracted column |
-| lbl_coupling | at most 20% | 8.25% | lbl_coupling, ff (column.toml) | extracted tile |
+| lbl_coupling | at most 20% | 8.02% | lbl_coupling, ff (column.toml) | extracted tile |
 | model_agreement | at most 10% | 2.16% | model, sf (1.16% to 2.16% at the five corners) | model |
 | model_vmin (project row) | at most 0.95 V | at most 0.70 V, the lowest supply simulated | model_vmin, every corner, 2 mismatch runs | model |
-| read_low_supply (stretch) | 0 errors | 0 errors, LBL 0.582 ns | column_pattern, tt, 0.8 V | extracted column |
+| read_low_supply (stretch) | 0 errors | 0 errors, LBL 0.577 ns | column_pattern, tt, 0.8 V | extracted column |
 | length_delay_ratio (stretch) | at most 2 | 1.55 | lengths, ss | schematic, extracted wire per cell |
 | bist_bench, bist_reset | 0 | 0 failures, 0 unknown outputs | bist_sim (Icarus) | RTL |
 | bist_setup_slack, bist_hold_slack, bist_route | at least 0 ns, at least 0 ns, 0 | 10.25 ns, 0.119 ns, 0 violations | bist_flow, slow and fast with a 5% derate | routed controller |
@@ -137,12 +137,13 @@ Two commands do all the work on a fresh clone, from the project root:
 | `make typ` | simulates the whole macro at typical: it writes a checkerboard and its inverse, reads them back and prints the error count |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make typ` took 14.0 CPU minutes (macro_pattern, tt, extracted column,
-with four to eight other runs on the machine), inside the 15-minute aim.
-`make test` draws the column first (`make layout`). The whole `.ci/run` took
-45 minutes on 8 cores and 310 CPU minutes, which is over the 200 CPU minutes
-that fit CI's 120 minutes on a two-core machine (about 160 minutes there).
-This is listed in `signoff/pending`. Longer runs are make
+`make typ` runs the macro pattern at tt, which took 9.5 to 10.4 minutes a
+corner in the two-core CI of commit 219d3dd (the bench of the last commit),
+inside the 15-minute aim.
+`make test` draws the column first (`make layout`). The whole `.ci/run` of
+commit 3f5d030, pinned to two cores, took 126 minutes and 243 CPU minutes,
+which is over the 200 CPU minutes and the 120 minutes that CI allows on a
+two-core machine (doc/design_notes.rst, section 5.1). This is listed in `signoff/pending`. Longer runs are make
 targets of their own:
 
 | Command | What it does |
