@@ -331,8 +331,10 @@ pattern benches, pins driven through 1 kohm without kit buffers and launched
 The macro pattern at ``trtol=10`` (commit f124d6d) took 9.5 to 10.4 minutes
 a run in a two-core CI that was stopped after its column pattern (commit
 219d3dd, section 5.2), against 12.8 to 16.6 above. The clean-clone CI of
-commit f124d6d on eight cores had not finished when this section was
-written, so no CPU total of it is given here.
+commit f124d6d on eight cores was green, with SIGNOFF PASS for both
+configurations and 0 macro-pattern errors at every corner, in 35.8 minutes
+and 245 CPU minutes (macro pattern 11.8 to 12.4 minutes a run, column
+pattern 2.3 to 3.1).
 
 The two pattern rows set a floor that no further setting tried here lowers.
 They need 41 column-pattern runs and 5 macro-pattern runs, because the rows,
