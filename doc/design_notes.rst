@@ -339,10 +339,11 @@ pattern 2.3 to 3.1).
 The two pattern rows set a floor that no further setting tried here lowers.
 They need 41 column-pattern runs and 5 macro-pattern runs, because the rows,
 corners and samples are fixed. At the fastest settings that keep every
-printed delay within 5% (section 5.2), a column-pattern run takes about 2
-CPU minutes on a quiet core and a macro-pattern run about 10, so the two
-take about 130 CPU minutes, and the other 47 runs, the faults' 17 reruns and
-the column configuration about 60 more. The time of both is device
+printed delay within 5% (section 5.2), a column-pattern run took 2.3 to 3.1
+minutes and a macro-pattern run 11.8 to 12.4 in the eight-core CI of commit
+f124d6d, so the two took 168 run-minutes (107.7 and 60.3), and the other 47
+runs, the faults' 17 reruns and the column configuration the rest of its 245
+CPU minutes. The time of both is device
 evaluation, 92% of the column pattern's, on 915 PSP devices in the column
 pattern (406 in the two decoders, 212 in the replica, both product blocks
 that the plan puts in the bench) and about 3,500 in the macro. Attempts on
