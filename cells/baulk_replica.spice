@@ -20,27 +20,33 @@ XNO1  RN2    VSS    VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.1
 XPI0  RI1    RN2    VDD   VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 XNI0  RI1    RN2    VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XPI1  RH     RI1    VDD   VDD  sg13_lv_pmos  w=2.00u  l=0.13u  ad=0.680p  as=0.340p  pd=4.68u  ps=2.34u
-XPI2  WLOFF  RI1    RH    VDD  sg13_lv_pmos  w=2.00u  l=0.13u  ad=0.340p  as=0.680p  pd=2.34u  ps=4.68u
-XNI1  WLOFF  RI1    VSS   VSS  sg13_lv_nmos  w=0.80u  l=0.13u  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
+XPI2  RWLR  RI1    RH    VDD  sg13_lv_pmos  w=2.00u  l=0.13u  ad=0.340p  as=0.680p  pd=2.34u  ps=4.68u
+XNI1  RWLR  RI1    VSS   VSS  sg13_lv_nmos  w=0.80u  l=0.13u  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
+
+* far-end detector, trips low so PCHB waits for a fully closed wordline
+XPW   WDET   RWLR   VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.30u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
+XNW   WDET   RWLR   VSS   VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
+XPWO  WLOFF  WDET   VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u  $ return run of about 100 um to the timing block
+XNWO  WLOFF  WDET   VSS   VSS  sg13_lv_nmos  w=0.50u  l=0.13u  ad=0.170p  as=0.170p  pd=1.68u  ps=1.68u
 
 * 16-column load: access gates and wire
-XG0   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG1   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG2   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG3   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG4   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG5   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG6   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG7   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG8   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG9   VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG10  VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG11  VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG12  VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG13  VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG14  VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-XG15  VSS    WLOFF  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-CRW   WLOFF  VSS    8.6f  $ 48 um at 0.15 fF/um, plus 20% so the replica line closes last
+XG0   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG1   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG2   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG3   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG4   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG5   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG6   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG7   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG8   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG9   VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG10  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG11  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG12  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG13  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG14  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XG15  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+CRW   RWLR  VSS    8.6f  $ 48 um at 0.15 fF/um, plus 20% so the replica line closes last
 
 
 *-------------------------------------------------------------------------------
@@ -48,7 +54,7 @@ CRW   WLOFF  VSS    8.6f  $ 48 um at 0.15 fF/um, plus 20% so the replica line cl
 *-------------------------------------------------------------------------------
 * cell always 1, LBL loaded by 12 cells for a 1.5 times margin over a real column
 XP8   LBL8   PCHB   VDD   VDD  sg13_lv_pmos  w=0.50u  l=0.13u  ad=0.170p  as=0.170p  pd=1.68u  ps=1.68u
-XA8   LBL8   WLOFF  S8    VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.051p  pd=1.28u  ps=0.64u
+XA8   LBL8   RWLR  S8    VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.051p  pd=1.28u  ps=0.64u
 XD8   S8     VDD    VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.102p  pd=0.64u  ps=1.28u
 XA8L1  LBL8  VSS    S8L1  VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.051p  pd=1.28u  ps=0.64u
 XD8L1  S8L1  VSS    VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.102p  pd=0.64u  ps=1.28u
@@ -88,21 +94,21 @@ XNN   GN8    GBL8   VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.1
 CG8   GBL8   VSS    5.8f  $ 39 um of column at 0.15 fF/um
 
 * LAT = RCLK and GN8
-XPL0  L0     GN8    VDD   VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XPL1  L0     RCLK   VDD   VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XNL0  L0     GN8    NL    VSS  sg13_lv_nmos  w=0.80u  l=0.13u  ad=0.272p  as=0.136p  pd=2.28u  ps=1.14u
-XNL1  NL     RCLK   VSS   VSS  sg13_lv_nmos  w=0.80u  l=0.13u  ad=0.136p  as=0.272p  pd=1.14u  ps=2.28u
-XPL2  LH     L0     VDD   VDD  sg13_lv_pmos  w=3.00u  l=0.13u  ad=1.020p  as=0.510p  pd=6.68u  ps=3.34u  $ 16 latches and wire, about 25 fF, on the access path
-XPL3  LAT    L0     LH    VDD  sg13_lv_pmos  w=3.00u  l=0.13u  ad=0.510p  as=1.020p  pd=3.34u  ps=6.68u
-XNL2  LAT    L0     VSS   VSS  sg13_lv_nmos  w=1.20u  l=0.13u  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
+XPL0  L0     GN8    VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u
+XPL1  L0     RCLK   VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u
+XNL0  L0     GN8    NL    VSS  sg13_lv_nmos  w=1.40u  l=0.13u  ad=0.476p  as=0.238p  pd=3.48u  ps=1.74u
+XNL1  NL     RCLK   VSS   VSS  sg13_lv_nmos  w=1.40u  l=0.13u  ad=0.238p  as=0.476p  pd=1.74u  ps=3.48u
+XPL2  LH     L0     VDD   VDD  sg13_lv_pmos  w=6.00u  l=0.13u  ad=2.040p  as=1.020p  pd=12.68u ps=6.34u  $ 16 latches and 66 fF of extracted wire, on the access path
+XPL3  LAT    L0     LH    VDD  sg13_lv_pmos  w=6.00u  l=0.13u  ad=1.020p  as=2.040p  pd=6.34u  ps=12.68u
+XNL2  LAT    L0     VSS   VSS  sg13_lv_nmos  w=1.50u  l=0.13u  ad=0.510p  as=0.510p  pd=3.68u  ps=3.68u
 
 *-------------------------------------------------------------------------------
 * Replica 64-cell bitline, raises KEN
 *-------------------------------------------------------------------------------
 * three-high stack, so the enable waits about twice a nominal 64-cell fall
 XP64  LBL64  PCHB   VDD   VDD  sg13_lv_pmos  w=0.50u  l=0.13u  ad=0.170p  as=0.170p  pd=1.68u  ps=1.68u
-XA64  LBL64  WLOFF  S64A  VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.051p  pd=1.28u  ps=0.64u
-XB64  S64A   WLOFF  S64B  VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.051p  pd=0.64u  ps=0.64u
+XA64  LBL64  RWLR  S64A  VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.051p  pd=1.28u  ps=0.64u
+XB64  S64A   RWLR  S64B  VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.051p  pd=0.64u  ps=0.64u
 XD64  S64B   VDD    VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.102p  pd=0.64u  ps=1.28u
 XA64L1  LBL64 VSS   S64L1  VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.051p  pd=1.28u  ps=0.64u
 XD64L1  S64L1  VSS   VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.102p  pd=0.64u  ps=1.28u
