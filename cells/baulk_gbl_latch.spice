@@ -19,7 +19,7 @@ XPT   S     LATB  GN    VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102
 
 * storage loop, feedback clocked off while LAT is high
 XPS   SB    S     VDD   VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XNS   SB    S     VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XNS   SB    S     VSS   VSS  sg13_lv_nmos  w=0.60u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u  $ DOUT rise is the slow read
 XPF0  PF    SB    VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ad=0.051p  as=0.026p  pd=0.98u  ps=0.49u
 XPF1  S     LAT   PF    VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ad=0.026p  as=0.051p  pd=0.49u  ps=0.98u
 XNF1  S     LATB  NF    VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ad=0.026p  as=0.051p  pd=0.49u  ps=0.98u

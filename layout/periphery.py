@@ -53,7 +53,7 @@ MIDDLE = [
     dict(n=(0.15, 0.13, "VSS", "LATB"), p=(0.30, 0.13, "VDD", "LATB"), gate=("LAT", 0.95), strip=True),
     dict(n=(0.30, 0.13, "GN", "S"), p=(0.30, 0.13, "GN", "S"), ngate=("LAT", 0.95),
          pgate=("LATB", 3.025), strip=True, outer_strip=True),
-    dict(n=(0.30, 0.13, "VSS", "SB"), p=(0.60, 0.13, "VDD", "SB"), gate=("S", LBL_X), strip=True),
+    dict(n=(0.60, 0.13, "VSS", "SB"), p=(0.60, 0.13, "VDD", "SB"), gate=("S", LBL_X), strip=True),
     dict(n=(0.15, 0.13, "S", "NF"), p=(0.15, 0.13, "S", "PF"), ngate=("LATB", 1.975),
          pgate=("LAT", 4.05), outer_strip=True),
     dict(n=(0.15, 0.13, "NF", "VSS"), p=(0.15, 0.13, "PF", "VDD"), gate=("SB", 3.025), join="np"),
