@@ -3,15 +3,14 @@
 *-------------------------------------------------------------------------------
 .subckt baulk_timing CLK RE WE WLOFF PCHB RCLK WCLK VDD VSS
 
-* PCHB = (CLK and RE) or WLOFF, one AOI from CLK so precharge ends two gates after the edge
+* PCHB = (CLK and RE) or WLOFF
 XPA0  PA     CLK    VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u
 XPA1  PA     RE     VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u
 XPA2  P1     WLOFF  PA    VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u
-XNA0  P1     CLK    NA    VSS  sg13_lv_nmos  w=2.00u  l=0.13u  ad=0.680p  as=0.340p  pd=4.68u  ps=2.34u  $ 18 fF of driver gate in about 100 ps
+XNA0  P1     CLK    NA    VSS  sg13_lv_nmos  w=2.00u  l=0.13u  ad=0.680p  as=0.340p  pd=4.68u  ps=2.34u  $ PCHB rises two gates after CLK
 XNA1  NA     RE     VSS   VSS  sg13_lv_nmos  w=2.00u  l=0.13u  ad=0.340p  as=0.680p  pd=2.34u  ps=4.68u
 XNA2  P1     WLOFF  VSS   VSS  sg13_lv_nmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u
-XPC1  PH     P1     VDD   VDD  sg13_lv_pmos  w=8.00u  l=0.13u  ad=2.720p  as=1.360p  pd=16.68u ps=8.34u  $ 16 columns of precharge gates and 80 um of line
-XPC2  PCHB   P1     PH    VDD  sg13_lv_pmos  w=8.00u  l=0.13u  ad=1.360p  as=2.720p  pd=8.34u  ps=16.68u $ stacked: off in standby
+XPC   PCHB   P1     VDD    VDD  sg13_lv_pmos  w=4.00u  l=0.13u  ad=1.360p  as=1.360p  pd=8.68u  ps=8.68u  $ single: a stacked pair of equal drive has four times the gate
 XNC1  PCHB   P1     VSS   VSS  sg13_lv_nmos  w=2.00u  l=0.13u  ad=0.680p  as=0.680p  pd=4.68u  ps=4.68u
 
 * RCLK = CLK and RE and PCHB, so no wordline opens onto a precharging LBL
@@ -21,8 +20,7 @@ XPR2  R0     PCHB   VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.3
 XNR0  R0     PCHB   NR0   VSS  sg13_lv_nmos  w=1.50u  l=0.13u  ad=0.510p  as=0.255p  pd=3.68u  ps=1.84u
 XNR1  NR0    RE     NR1   VSS  sg13_lv_nmos  w=1.50u  l=0.13u  ad=0.255p  as=0.255p  pd=1.84u  ps=1.84u
 XNR2  NR1    CLK    VSS   VSS  sg13_lv_nmos  w=1.50u  l=0.13u  ad=0.255p  as=0.510p  pd=1.84u  ps=3.68u
-XPR3  RH     R0     VDD   VDD  sg13_lv_pmos  w=6.00u  l=0.13u  ad=2.040p  as=1.020p  pd=12.68u ps=6.34u  $ read decoder EN and the 100 um run to the replica, about 55 fF
-XPR4  RCLK   R0     RH    VDD  sg13_lv_pmos  w=6.00u  l=0.13u  ad=1.020p  as=2.040p  pd=6.34u  ps=12.68u
+XPR3  RCLK   R0     VDD    VDD  sg13_lv_pmos  w=3.00u  l=0.13u  ad=1.020p  as=1.020p  pd=6.68u  ps=6.68u  $ read decoder EN and the run to the replica
 XNR3  RCLK   R0     VSS   VSS  sg13_lv_nmos  w=1.50u  l=0.13u  ad=0.510p  as=0.510p  pd=3.68u  ps=3.68u
 
 * WCLK = CLK and WE
