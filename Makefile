@@ -61,14 +61,17 @@ devices:
 stim:
 	$(PYTHON) benches/patterns.py
 
-# drawn column and three-column tile in build/gds
+# every drawn block, the whole macro and its LEF in build/gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+BLOCKS  := column decoder write_driver timing replica
 layout:
-	$(KLAYOUT) -r layout/column.py
+	@for block in $(BLOCKS); do echo "layout/$$block.py"; $(KLAYOUT) -r layout/$$block.py || exit 1; done
+	$(KLAYOUT) -r layout/macro.py
 
-# doc/column_layout.png, the tile turned on its side
-picture:
+# doc/column_layout.png, the tile turned on its side, and doc/macro_layout.png
+picture: layout
 	$(KLAYOUT) -rd picture=doc/column_layout.png -r layout/column.py
+	$(KLAYOUT) -rd picture=doc/macro_layout.png -r layout/macro.py
 
 # extracted column and tile, and the benches that hold the column, at every corner
 extract: layout

@@ -115,6 +115,18 @@ def energy_sequence():
     ]
 
 
+def macro_read_sequence():
+    # words 6 and 9 differ in every address bit and hold opposite data, and the
+    # last read turns every DOUT round
+    return [
+        Cycle(write=(6, 0x5555)),
+        Cycle(write=(9, 0xAAAA), read=6),
+        Cycle(read=9),
+        Cycle(read=6),
+        Cycle(),
+    ]
+
+
 def expected_reads(cycles):
     memory = {}
     reads = []
@@ -255,21 +267,24 @@ def standby_file():
     return {"standby_ic.inc": "\n".join(lines) + "\n"}
 
 
-def macro_start_file():
+def macro_start_file(name="macro_start_ic.inc", separator="."):
     # Defined start of the whole-macro benches, as after a long standby: every
     # cell at 0 and both write bitlines low, which the write driver releases
     # while WCLK is low. The operating point holds these nodes and the transient
     # releases them at t = 0 (doc/design_notes.rst, section 6.9). Each bench
     # writes a word before it reads it, so no checked read depends on this.
-    lines = banner("macro_start_ic.inc", "*")
+    # The drawn macro is one flat extraction, so its column instances join the
+    # cell names with an underscore.
+    lines = banner(name, "*")
     lines += ["", "* cells of the extracted column in all 16 places"]
     for b in range(BITS):
-        nodes = [f"v(xmacro.xcol{b}.xcell{k}_q)=0 v(xmacro.xcol{b}.xcell{k}_qb)={{vdd}}"
+        cell = f"xmacro.xcol{b}{separator}xcell"
+        nodes = [f"v({cell}{k}_q)=0 v({cell}{k}_qb)={{vdd}}"
                  for k in range(WORDS)]
         lines += [f".ic {node}" for node in nodes]
     lines += ["", "* write bitlines"]
     lines += [f".ic v(xmacro.wbl{b})=0 v(xmacro.wblb{b})=0" for b in range(BITS)]
-    return {"macro_start_ic.inc": "\n".join(lines) + "\n"}
+    return {name: "\n".join(lines) + "\n"}
 
 
 # supply group of each instance of the macro, by instance name
@@ -321,7 +336,9 @@ def generate():
     files.update(bench_files("energy", energy_sequence(), 40, all_pins,
                              energy=[(3, "after_0000"), (4, "after_ffff")]))
     files.update(standby_file())
+    files.update(bench_files("macro_read", macro_read_sequence(), 40, all_pins))
     files.update(macro_start_file())
+    files.update(macro_start_file("macro_flat_ic.inc", "_"))
     files.update(split_macro_file())
     return files
 

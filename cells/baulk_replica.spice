@@ -98,7 +98,7 @@ XPL0  L0     GN8    VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.3
 XPL1  L0     RCLK   VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u
 XNL0  L0     GN8    NL    VSS  sg13_lv_nmos  w=1.40u  l=0.13u  ad=0.476p  as=0.238p  pd=3.48u  ps=1.74u
 XNL1  NL     RCLK   VSS   VSS  sg13_lv_nmos  w=1.40u  l=0.13u  ad=0.238p  as=0.476p  pd=1.74u  ps=3.48u
-XPL2  LAT    L0     VDD    VDD  sg13_lv_pmos  w=3.00u  l=0.13u  ad=1.020p  as=1.020p  pd=6.68u  ps=6.68u  $ 16 latches and 66 fF of extracted wire
+XPL2  LAT    L0     VDD   VDD  sg13_lv_pmos  w=3.00u  l=0.13u  ad=1.020p  as=1.020p  pd=6.68u  ps=6.68u  $ 16 latches and 66 fF of extracted wire
 XNL2  LAT    L0     VSS   VSS  sg13_lv_nmos  w=1.50u  l=0.13u  ad=0.510p  as=0.510p  pd=3.68u  ps=3.68u
 
 *-------------------------------------------------------------------------------
