@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# timing.py  clock phase block: PCHB, RCLK and WCLK drivers
+# timing.py  clock phase drivers for PCHB, RCLK and WCLK
 #-------------------------------------------------------------------------------
 import os
 
