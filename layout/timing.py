@@ -13,9 +13,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 WIDTH = {
     "XPA0": 1.00, "XPA1": 1.00, "XPA2": 1.00, "XNA0": 2.00, "XNA1": 2.00, "XNA2": 1.00,
-    "XPC1": 8.00, "XPC2": 8.00, "XNC1": 2.00,
+    "XPC": 4.00, "XNC1": 2.00,
     "XPR0": 1.00, "XPR1": 1.00, "XPR2": 1.00, "XNR0": 1.50, "XNR1": 1.50, "XNR2": 1.50,
-    "XPR3": 6.00, "XPR4": 6.00, "XNR3": 1.50,
+    "XPR3": 3.00, "XNR3": 1.50,
     "XPW0": 0.80, "XPW1": 0.80, "XNW0": 0.80, "XNW1": 0.80,
     "XPW2": 3.00, "XPW3": 3.00, "XNW2": 1.50,
 }
@@ -26,12 +26,11 @@ DEVICES = {
     "XPA0": ("pmos", "PA",   "CLK",   "VDD"),  "XPA1": ("pmos", "PA",   "RE",    "VDD"),
     "XPA2": ("pmos", "P1",   "WLOFF", "PA"),   "XNA0": ("nmos", "P1",   "CLK",   "NA"),
     "XNA1": ("nmos", "NA",   "RE",    "VSS"),  "XNA2": ("nmos", "P1",   "WLOFF", "VSS"),
-    "XPC1": ("pmos", "PH",   "P1",    "VDD"),  "XPC2": ("pmos", "PCHB", "P1",    "PH"),
-    "XNC1": ("nmos", "PCHB", "P1",    "VSS"),  "XPR0": ("pmos", "R0",   "CLK",   "VDD"),
-    "XPR1": ("pmos", "R0",   "RE",    "VDD"),  "XPR2": ("pmos", "R0",   "PCHB",  "VDD"),
-    "XNR0": ("nmos", "R0",   "PCHB",  "NR0"),  "XNR1": ("nmos", "NR0",  "RE",    "NR1"),
-    "XNR2": ("nmos", "NR1",  "CLK",   "VSS"),  "XPR3": ("pmos", "RH",   "R0",    "VDD"),
-    "XPR4": ("pmos", "RCLK", "R0",    "RH"),   "XNR3": ("nmos", "RCLK", "R0",    "VSS"),
+    "XPC":  ("pmos", "PCHB", "P1",    "VDD"),  "XNC1": ("nmos", "PCHB", "P1",    "VSS"),
+    "XPR0": ("pmos", "R0",   "CLK",   "VDD"),  "XPR1": ("pmos", "R0",   "RE",    "VDD"),
+    "XPR2": ("pmos", "R0",   "PCHB",  "VDD"),  "XNR0": ("nmos", "R0",   "PCHB",  "NR0"),
+    "XNR1": ("nmos", "NR0",  "RE",    "NR1"),  "XNR2": ("nmos", "NR1",  "CLK",   "VSS"),
+    "XPR3": ("pmos", "RCLK", "R0",    "VDD"),  "XNR3": ("nmos", "RCLK", "R0",    "VSS"),
     "XPW0": ("pmos", "W0",   "CLK",   "VDD"),  "XPW1": ("pmos", "W0",   "WE",    "VDD"),
     "XNW0": ("nmos", "W0",   "CLK",   "NW"),   "XNW1": ("nmos", "NW",   "WE",    "VSS"),
     "XPW2": ("pmos", "WH",   "W0",    "VDD"),  "XPW3": ("pmos", "WCLK", "W0",    "WH"),
@@ -67,16 +66,16 @@ CHAINS = [
     ("n", 27, "W0 NW VSS",                         "XNW0 XNW1"),
     ("n", 30, "VSS WCLK",                          "XNW2"),
     ("p", 2,  "PA VDD PA P1",                      "XPA1 XPA0 XPA2"),
-    ("p", 7,  "PH PCHB PH PCHB PH VDD PH VDD PH",  "XPC2 XPC2 XPC2 XPC2 XPC1 XPC1 XPC1 XPC1"),
+    ("p", 7,  "VDD PCHB VDD",                      "XPC XPC"),
     ("p", 16, "R0 VDD R0 VDD",                     "XPR2 XPR1 XPR0"),
-    ("p", 20, "RCLK RH RCLK RH VDD RH VDD",        "XPR4 XPR4 XPR4 XPR3 XPR3 XPR3"),
+    ("p", 20, "RCLK VDD RCLK",                     "XPR3 XPR3"),
     ("p", 27, "VDD W0 VDD",                        "XPW0 XPW1"),
     ("p", 30, "WH WCLK WH VDD WH",                 "XPW3 XPW3 XPW2 XPW2"),
 ]
 
 # nets joined by a Metal1 bar beside the Activ, below the NMOS and on the channel
 # side of the PMOS; every other net rises in Metal2 to its channel track
-BARS = ("PA", "PH", "RH", "WH", "NA")
+BARS = ("PA", "WH", "NA")
 LEVEL = {"WLOFF": 1, "PCHB": 1, "RCLK": 1, "W0": 1, "RE": 2,
          "P1": 3, "R0": 3, "WE": 3, "CLK": 4}
 
