@@ -48,7 +48,7 @@ WORDLINES = {
 PCHB_LINES = (26.14, 40.14, 61.49)
 REPLICA_LINES = {"PCHB": (40.14,), "KEN": (22.80, 64.83), "LAT": (44.58,)}
 ARRAY_RAILS = {"VSS": (0.13, 87.50), "VDD": (0.58, 87.05)}
-DOUT_NODE = (2.25, 53.81)             # Metal1 strip of the column's DOUT
+DOUT_NODE = (2.25, 52.20)             # Metal1 strip of the column's DOUT
 DOUT_X = 1.90                         # its Metal4 run, clear of the LBL and the row's Metal4
 
 # ------------------------------------------------------------------

@@ -43,6 +43,10 @@ MERGE_END = {
     1: dict(n=(0.30, 0.13, "VSS", "N0"), p=(0.60, 0.13, "VDD", "G"), gate=("LBL", LBL_X)),
 }
 
+# The single DOUT driver is shorter than the stacked pair it replaced, so the
+# row keeps its height, and the array its wordline heights, with this space.
+SPACE = 0.81
+
 MIDDLE = [
     dict(n=(0.80, 0.13, "VSS", "NG"), gate=("G", 3.025)),
     dict(n=(0.80, 0.13, "NG", "GBL"), gate=("G", 3.025), join="n"),
@@ -57,9 +61,9 @@ MIDDLE = [
     dict(n=(0.15, 0.13, "S", "NF"), p=(0.15, 0.13, "S", "PF"), ngate=("LATB", 1.975),
          pgate=("LAT", 4.05), outer_strip=True),
     dict(n=(0.15, 0.13, "NF", "VSS"), p=(0.15, 0.13, "PF", "VDD"), gate=("SB", 3.025), join="np"),
-    dict(n=(1.00, 0.13, "VSS", "ND"), p=(1.50, 0.13, "VDD", "PD"), gate=("SB", 2.375)),
-    dict(n=(1.00, 0.13, "ND", "DOUT"), p=(1.50, 0.13, "PD", "DOUT"), gate=("SB", 2.375),
-         strip=True, join="np"),
+    dict(n=(0.50, 0.13, "VSS", "DOUT"), p=(0.75, 0.13, "VDD", "DOUT"), gate=("SB", 2.375),
+         strip=True),
+    dict(space=SPACE),
 ]
 
 # phase lines on Metal3 across the pitch, in the gap below these middle slices
@@ -175,6 +179,8 @@ def draw_slice(row, spec, ybot, nets, previous):
     """
     if spec.get("tap"):
         return draw_taps(row, ybot)
+    if "space" in spec:
+        return spec["space"]
 
     # gate lines of N and P in line: the narrower device moves out
     kinds = {"n": "nmos", "p": "pmos"}
