@@ -46,7 +46,6 @@ XG12  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.10
 XG13  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XG14  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XG15  VSS    RWLR  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-CRW   RWLR  VSS    8.6f  $ 48 um at 0.15 fF/um, plus 20% so the replica line closes last
 
 
 *-------------------------------------------------------------------------------
@@ -78,7 +77,6 @@ XA8L10 LBL8  VSS    S8L10 VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.0
 XD8L10 S8L10 VSS    VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.102p  pd=0.64u  ps=1.28u
 XA8L11 LBL8  VSS    S8L11 VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.051p  pd=1.28u  ps=0.64u
 XD8L11 S8L11 VSS    VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.102p  pd=0.64u  ps=1.28u
-CL8   LBL8   VSS    4.5f  $ 8 cells of 1.8 um plus 5 um to the periphery at 0.15 fF/um, times 1.5
 
 * merge and replica GBL, as in a column
 XPM0  G8     LBL8   VDD   VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
@@ -91,7 +89,6 @@ XPG   GBL8   PCHB   VDD   VDD  sg13_lv_pmos  w=0.50u  l=0.13u  ad=0.170p  as=0.1
 XPK   GBL8   GN8    VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.50u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
 XPN   GN8    GBL8   VDD   VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XNN   GN8    GBL8   VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-CG8   GBL8   VSS    5.8f  $ 39 um of column at 0.15 fF/um
 
 * LAT = RCLK and GN8
 XPL0  L0     GN8    VDD   VDD  sg13_lv_pmos  w=1.00u  l=0.13u  ad=0.340p  as=0.340p  pd=2.68u  ps=2.68u
@@ -236,7 +233,6 @@ XA64L62 LBL64 VSS   S64L62 VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.
 XD64L62 S64L62 VSS   VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.102p  pd=0.64u  ps=1.28u
 XA64L63 LBL64 VSS   S64L63 VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.102p  as=0.051p  pd=1.28u  ps=0.64u
 XD64L63 S64L63 VSS   VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ad=0.051p  as=0.102p  pd=0.64u  ps=1.28u
-CL64  LBL64  VSS    17.3f  $ 64 cells of 1.8 um at 0.15 fF/um
 
 * detector trips low, then KEN = RCLK and DET
 XPT   DET    LBL64  VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.30u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u

@@ -1,0 +1,426 @@
+#-------------------------------------------------------------------------------
+# replica.py  replica wordline and bitlines for LAT, KEN and WLOFF
+#-------------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import pya
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+from column import HEIGHT, TEXT, write                      # noqa: E402
+from periphery import Nets, Row, XN, XP, draw_slices       # noqa: E402
+
+# ------------------------------------------------------------------
+# Driver widths (um), split into parallel pieces when drawn
+# ------------------------------------------------------------------
+
+DRIVERS = {
+    "XPL0": 1.00,  "XPL1": 1.00,  "XNL0": 1.40,  "XNL1": 1.40,
+    "XPL2": 6.00,  "XPL3": 6.00,  "XNL2": 1.50,
+    "XPK0": 0.30,  "XPK1": 0.30,  "XNK0": 0.40,  "XNK1": 0.40,
+    "XPK2": 1.50,  "XPK3": 1.50,  "XNK2": 0.60,
+}
+PIECE = {"n": 0.70, "p": 1.50}
+
+# ------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------
+
+TOTAL   = 87.63
+WIDTH   = 20.00
+EDGE    = 0.75                 # outer cell edge sits this far inside, as in the column
+STRIP_A = 2.00                 # LBL64 run with the active stack at the top
+STRIP_B = 4.90                 # LBL64 return run, detector end at the top
+STRIP_C = 13.30                # LBL8
+LOADS_X = 6.10                 # RWLR track, XG loads to its right
+LOGIC1  = 7.00                 # wordline driver, GBL8 end and LAT driver, merge
+LOGIC2  = 14.50                # KEN and WLOFF drivers, both detectors
+RUNS    = {"LBL64": 32, "LBL8": 12}
+
+# Metal3 lines (y) and the supply straps of the column
+KEN_LOW, KEN_HIGH, PCHB_Y, LAT_Y = 22.80, 64.83, 40.14, 44.58
+JOIN_Y, LBL64_Y = 6.80, 84.75
+RWLR_Y = TOTAL - EDGE - 1.25   # over the access pads of the top row
+STRAPS = [("VSS", 0.13), ("VDD", 0.58), ("VDD", TOTAL - 0.58), ("VSS", TOTAL - 0.13)]
+
+# logic zones: first slice heights, GBL8 end moved so the track is 39 um
+ZONE_WORDLINE, ZONE_LATCH, ZONE_MERGE, ZONE_KEN = 1.00, 28.00, 61.10, 64.00
+
+# ------------------------------------------------------------------
+# Read stack of the bitcell (column.BITCELL), x from the Activ centre
+# ------------------------------------------------------------------
+
+READ_STACK = [
+    ("activ", -0.15, -0.15, 0.15, 2.63),
+    ("cont", -0.08, -0.08, 0.08, 0.08),
+    ("cont", -0.08, 2.40, 0.08, 2.56),
+    ("poly", -0.66, 2.16, 0.33, 2.29),        # access gate
+    ("poly", -0.66, 1.00, -0.53, 2.16),
+    ("poly", -0.80, 0.70, -0.50, 1.00),
+    ("cont", -0.73, 0.77, -0.57, 0.93),
+    ("m1", -0.08, 2.35, 0.645, 2.61),         # drain to LBL
+    ("via1", 0.405, 2.385, 0.595, 2.575),
+
+    # substrate tie and VSS rail
+    ("activ", -1.00, -0.15, -0.55, 0.15),
+    ("cont", -0.90, -0.08, -0.74, 0.08),
+    ("psd", -1.20, -0.20, -0.35, 0.20),
+    ("m1", -1.295, -0.105, 0.13, 0.105),
+    ("via1", -1.245, -0.095, -1.055, 0.095),
+]
+DATA_TO_ACCESS = [("poly", -0.66, 1.85, 0.33, 1.98)]
+ACCESS_TO_RAIL = [("m1", -0.80, -0.08, -0.50, 0.98)]
+ACCESS_TO_LINE = [("m1", -0.80, 0.72, -0.50, 1.40), ("via1", -0.745, 1.155, -0.555, 1.345)]
+DATA_TO_PAD = [
+    ("poly", -0.33, 1.85, 1.30, 1.98), ("poly", 1.00, 1.765, 1.30, 2.065),
+    ("cont", 1.07, 1.835, 1.23, 1.995), ("m1", 1.00, 1.30, 1.30, 2.065),
+    ("via1", 1.055, 1.355, 1.245, 1.545),
+]
+THIRD_GATE = [
+    ("poly", -0.33, 1.54, 1.30, 1.67), ("poly", 1.00, 1.455, 1.30, 1.755),
+    ("cont", 1.07, 1.525, 1.23, 1.685), ("m1", 1.00, 1.00, 1.30, 1.755),
+    ("via1", 1.055, 1.055, 1.245, 1.245),
+]
+STACKS = {
+    "load": READ_STACK + DATA_TO_ACCESS + ACCESS_TO_RAIL,
+    "pair": READ_STACK + ACCESS_TO_LINE + DATA_TO_PAD,
+    "triple": READ_STACK + DATA_TO_ACCESS + ACCESS_TO_LINE + THIRD_GATE,
+}
+VIA_Y = {"pair": 1.45, "triple": 1.15}      # data-gate via, tied up to the VDD strap
+
+
+def row_y(base, index, y):
+    """Cells mirrored in pairs as in the column: odd rows flipped about their top."""
+    if index % 2 == 0:
+        return base + index * HEIGHT + y
+    return base + (index + 1) * HEIGHT - y
+
+
+def draw_run(top, x0, base, rows, active):
+    for index in range(rows):
+        kind = active if index == rows - 1 else "load"
+        for layer, x1, y1, x2, y2 in STACKS[kind]:
+            top.box(layer, x0 + x1, row_y(base, index, y1), x0 + x2, row_y(base, index, y2))
+
+    # VSS track, LBL track and the tie of the data gate
+    top.box("m2", x0 - 1.30, 0, x0 - 1.00, TOTAL)
+    for y in (0.13, TOTAL - 0.13):
+        top.centred("via2", x0 - 1.15, y, 0.19, 0.19)
+    if active in VIA_Y:
+        pad = row_y(base, rows - 1, VIA_Y[active])
+        top.m2v(x0 + 1.15, pad, TOTAL - 0.58)
+        top.centred("via2", x0 + 1.15, TOTAL - 0.58, 0.19, 0.19)
+    return row_y(base, rows - 1, HEIGHT)
+
+
+# ------------------------------------------------------------------
+# Slices: series pairs folded into pieces, other devices attached
+# ------------------------------------------------------------------
+
+def split(width, side):
+    count = math.ceil(width / PIECE[side] - 1e-6)
+    return count, [round(width / count, 2)] * count
+
+
+def chain(side, ends, gates, names, pad):
+    """Series pair ends[0] - names[0] - ends[1] - names[1] - ends[2], folded."""
+    outer, middle, inner = ends
+    count = max(split(DRIVERS[name], side)[0] for name in names)
+    widths = [[round(DRIVERS[name] / count, 2)] * count for name in names]
+    specs = []
+    for piece in range(count):
+        first = ((widths[0][piece], 0.13, outer, middle), gates[0])
+        second = ((widths[1][piece], 0.13, middle, inner), gates[1])
+        if piece % 2:
+            first, second = (((second[0][0], 0.13, inner, middle), gates[1]),
+                             ((first[0][0], 0.13, middle, outer), gates[0]))
+        for device, gate in (first, second):
+            spec = {side: device, "gate": (gate, pad)}
+            if specs:
+                spec["join"] = side
+            specs.append(spec)
+    return specs
+
+
+def attach(specs, side, name, supply, net, gate):
+    """Put the pieces of a device beside the chain, strapped where the nets allow."""
+    other = "p" if side == "n" else "n"
+    for width in split(DRIVERS[name], side)[1]:
+        free = [s for s in specs if side not in s and s["gate"][0] == gate]
+        strapped = [s for s in free if net in s[other][2:]]
+        spec = (strapped or free)[0]
+        if spec[other][3] == net:
+            spec[side], spec["strip"] = (width, 0.13, supply, net), True
+        elif spec[other][2] == net:
+            spec[side], spec["outer_strip"] = (width, 0.13, net, supply), True
+        else:
+            spec[side] = (width, 0.13, supply, net)
+    return specs
+
+
+def tap():
+    return [dict(tap=True)]
+
+
+def wordline_slices():
+    nand = [
+        dict(n=(0.60, 0.13, "VSS", "ND1"), p=(0.30, 0.13, "VDD", "RA3"), gate=("VDD", 2.50)),
+        dict(n=(0.60, 0.13, "ND1", "ND0"), p=(0.30, 0.13, "VDD", "RA3"), gate=("VDD", 2.50),
+             join="n"),
+        dict(n=(0.60, 0.13, "ND0", "RA3"), p=(0.30, 0.13, "VDD", "RA3"), gate=("RCLK", 2.50),
+             join="n", strip=True),
+    ]
+    nor = [
+        dict(n=(0.30, 0.13, "VSS", "RN2"), p=(0.60, 0.13, "VDD", "PO"), gate=("RA3", 4.05)),
+        dict(n=(0.30, 0.13, "VSS", "RN2"), p=(0.60, 0.13, "PO", "RN2"), gate=("VSS", 0.95),
+             join="p", strip=True),
+        dict(n=(0.30, 0.13, "VSS", "RI1"), p=(0.60, 0.13, "VDD", "RI1"), gate=("RN2", 0.95),
+             strip=True),
+    ]
+    DRIVERS.update(XPI1=2.00, XPI2=2.00, XNI1=0.80)
+    driver = chain("p", ("VDD", "RH", "RWLR"), ("RI1", "RI1"), ("XPI1", "XPI2"), 2.50)
+    attach(driver, "n", "XNI1", "VSS", "RWLR", "RI1")
+    return tap() + nand + nor + driver + tap()
+
+
+def latch_slices():
+    keeper = [
+        dict(n=(0.30, 0.13, "VSS", "GN8"), p=(0.30, 0.13, "VDD", "GN8"), gate=("GBL8", 3.025),
+             strip=True),
+        dict(p=(0.15, 0.50, "VDD", "GBL8"), gate=("GN8", 2.50)),
+        dict(p=(0.50, 0.13, "GBL8", "VDD"), gate=("PCHB", 4.05), join="p"),
+    ]
+    nand = chain("n", ("VSS", "NL", "L0"), ("RCLK", "GN8"), ("XNL1", "XNL0"), 0.95)
+    attach(nand, "p", "XPL1", "VDD", "L0", "RCLK")
+    attach(nand, "p", "XPL0", "VDD", "L0", "GN8")
+    driver = chain("p", ("VDD", "LH", "LAT"), ("L0", "L0"), ("XPL2", "XPL3"), 2.50)
+    attach(driver, "n", "XNL2", "VSS", "LAT", "L0")
+    return tap() + keeper + nand + tap() + driver + tap()
+
+
+def merge_slices():
+    return tap() + [
+        dict(n=(0.30, 0.13, "VSS", "NM0"), p=(0.60, 0.13, "VDD", "G8"), gate=("VDD", 2.50)),
+        dict(n=(0.30, 0.13, "NM0", "G8"), p=(0.60, 0.13, "VDD", "G8"), gate=("LBL8", 2.50),
+             join="n", strip=True),
+        dict(n=(0.80, 0.13, "VSS", "NG"), gate=("G8", 2.50)),
+        dict(n=(0.80, 0.13, "NG", "GBL8"), gate=("G8", 2.50), join="n"),
+        dict(p=(0.50, 0.13, "VDD", "LBL8"), gate=("PCHB", 4.05)),
+    ] + tap()
+
+
+def ken_slices():
+    driver = chain("p", ("VDD", "KH", "KEN"), ("K0", "K0"), ("XPK2", "XPK3"), 2.50)
+    attach(driver, "n", "XNK2", "VSS", "KEN", "K0")
+    nand = chain("n", ("VSS", "NK", "K0"), ("RCLK", "DET"), ("XNK1", "XNK0"), 0.95)
+    attach(nand, "p", "XPK1", "VDD", "K0", "RCLK")
+    attach(nand, "p", "XPK0", "VDD", "K0", "DET")
+    detectors = [
+        dict(n=(0.60, 0.13, "VSS", "DET"), p=(0.15, 0.30, "VDD", "DET"), gate=("LBL64", 3.025),
+             strip=True),
+        dict(p=(0.50, 0.13, "VDD", "LBL64"), gate=("PCHB", 4.05)),
+        dict(n=(0.60, 0.13, "VSS", "WDET"), p=(0.15, 0.30, "VDD", "WDET"), gate=("RWLR", 0.95),
+             strip=True),
+        dict(n=(0.50, 0.13, "VSS", "WLOFF"), p=(1.00, 0.13, "VDD", "WLOFF"), gate=("WDET", 2.50),
+             strip=True),
+    ]
+    return tap() + driver + nand + tap() + detectors + tap()
+
+
+# ------------------------------------------------------------------
+# Wiring inside a logic strip
+# ------------------------------------------------------------------
+
+def side_of(x):
+    return {XN: "n", XP: "p"}.get(x, "g")
+
+
+def route(row, nets, net, x, lo=0, hi=TOTAL, sides="npg", extend=()):
+    """Metal1 stubs from every point of net in [lo, hi] to a Metal2 track at x."""
+    points = [(px, py) for px, py in nets.points.get(net, [])
+              if lo <= py <= hi and side_of(px) in sides]
+    for px, py in points:
+        if px != x:
+            row.m1h(px, x, py)
+        row.via1(x, py, landing=False)
+    heights = [py for _, py in points] + list(extend)
+    row.box("m2", x - 0.13, max(0, min(heights) - 0.145), x + 0.13, max(heights) + 0.145)
+    return points
+
+
+def tie_gates(row, nets):
+    for net, rail in (("VDD", XP), ("VSS", XN)):
+        for x, y in nets.points.get(net, []):
+            row.m1h(x, rail, y)
+            row.via1(rail, y, landing=False)
+
+
+def pads(nets, net, x, lo=0, hi=TOTAL):
+    return sorted(y for px, y in nets.points.get(net, []) if px == x and lo <= y <= hi)
+
+
+def logic_strip(layout, name, zones):
+    cell = layout.create_cell(name)
+    row = Row(layout, cell)
+    nets = Nets()
+    spans = []
+    for start, specs in zones:
+        top, _ = draw_slices(row, specs, start, nets)
+        spans.append((start, top))
+        row.box("nwell", 2.40, start - 0.30, 4.70, top + 0.30)
+    tie_gates(row, nets)
+    for x, supply in ((XN, 0), (XP, 1)):
+        row.box("m2", x - 0.15, 0, x + 0.15, TOTAL)
+        for net, y in STRAPS:
+            if net == ("VSS", "VDD")[supply]:
+                row.centred("via2", x, y, 0.19, 0.19)
+    return cell, row, nets, spans
+
+
+# ------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------
+
+def draw_replica(layout):
+    cell = layout.create_cell("baulk_replica")
+    top = Row(layout, cell)
+
+    # read stacks: LBL64 in two runs joined at the bottom, LBL8 at the top
+    base64 = TOTAL - EDGE - RUNS["LBL64"] * HEIGHT
+    base8 = TOTAL - EDGE - RUNS["LBL8"] * HEIGHT
+    drain_a = draw_run(top, STRIP_A, base64, RUNS["LBL64"], "triple")
+    draw_run(top, STRIP_B, base64, RUNS["LBL64"], "load")
+    drain_c = draw_run(top, STRIP_C, base8, RUNS["LBL8"], "pair")
+    top.m2v(STRIP_A + 0.50, JOIN_Y, drain_a)
+    top.m2v(STRIP_B + 0.50, JOIN_Y, LBL64_Y)
+    top.m2v(STRIP_C + 0.50, base8 - 0.50, drain_c)
+
+    # logic strips
+    strip1, row1, nets1, spans1 = logic_strip(layout, "baulk_replica_logic", [
+        (ZONE_WORDLINE, wordline_slices()), (ZONE_LATCH, latch_slices()),
+        (ZONE_MERGE, merge_slices())])
+    strip2, row2, nets2, spans2 = logic_strip(layout, "baulk_replica_enable", [
+        (ZONE_KEN, ken_slices())])
+    cell.insert(pya.DCellInstArray(strip1.cell_index(), pya.DTrans(LOGIC1, 0)))
+    cell.insert(pya.DCellInstArray(strip2.cell_index(), pya.DTrans(LOGIC2, 0)))
+
+    # wordline driver
+    wordline = spans1[0]
+    route(row1, nets1, "RA3", 4.55, *wordline, sides="pg")
+    route(row1, nets1, "RN2", 0.45, *wordline, sides="ng")
+    route(row1, nets1, "RI1", 2.50, *wordline, sides="ng")
+    route(row1, nets1, "RH", 4.55, *wordline, sides="p")
+    drives = route(row1, nets1, "RWLR", LOADS_X - LOGIC1, *wordline, sides="p")
+    rclk_low = pads(nets1, "RCLK", 2.50, *wordline)[0]
+    row1.stack(2.50, rclk_low, "m3")
+
+    # GBL8 end, LAT NAND and driver
+    latch = spans1[1]
+    gbl8 = route(row1, nets1, "GBL8", 3.025)
+    route(row1, nets1, "GN8", 0.45, *latch, sides="ng")
+    rclk_mid = route(row1, nets1, "RCLK", 0.95, *latch, sides="g")[0][1]
+    row1.centred("via2", 0.95, rclk_mid, 0.19, 0.19)
+    route(row1, nets1, "NL", 1.975, *latch, sides="n")
+    route(row1, nets1, "L0", 2.50, *latch, sides="pg")
+    route(row1, nets1, "LH", 4.55, *latch, sides="p")
+    route(row1, nets1, "LAT", 4.05, *latch, sides="p", extend=[LAT_Y])
+    pchb = pads(nets1, "PCHB", 4.05, *latch)[0]
+    route(row1, nets1, "PCHB", 4.05, *latch, sides="g", extend=[PCHB_Y])
+    assert pchb < PCHB_Y - 0.5 < min(y for _, y in nets1.points["LAT"]) - 1.0
+
+    # merge, GBL8 pull-down and LBL8 precharge
+    merge = spans1[2]
+    route(row1, nets1, "G8", 4.55, *merge, sides="pg")
+    link8 = pads(nets1, "LBL8", 2.50)[0]
+    route(row1, nets1, "LBL8", 2.50, *merge, sides="pg")
+    pchb8 = pads(nets1, "PCHB", 4.05, *merge)[0]
+    row1.stack(4.05, pchb8, "m3")
+
+    # KEN NAND and driver, detectors, WLOFF driver
+    route(row2, nets2, "K0", 2.50, sides="pg")
+    route(row2, nets2, "KEN", 4.55, sides="p", extend=[KEN_LOW, KEN_HIGH])
+    route(row2, nets2, "RCLK", 0.45, sides="g", extend=[0, rclk_low, rclk_mid])
+    route(row2, nets2, "DET", 0.95, sides="ng")
+    route(row2, nets2, "LBL64", 3.025, sides="pg", extend=[LBL64_Y])
+    route(row2, nets2, "PCHB", 4.05, sides="g", extend=[PCHB_Y, pchb8])
+    route(row2, nets2, "RWLR", 0.45, sides="g", extend=[RWLR_Y])
+    route(row2, nets2, "WDET", 2.50, sides="ng")
+    route(row2, nets2, "WLOFF", 5.05, sides="p", extend=[0])
+
+    # replica wordline: driver, 16 XG loads, far end
+    low = min(y for _, y in drives)
+    top.m2v(LOADS_X, low, RWLR_Y)
+    top.box("m2", LOADS_X + 0.60, 0, LOADS_X + 0.90, TOTAL)
+    for net, y in STRAPS:
+        if net == "VSS":
+            top.centred("via2", LOADS_X + 0.75, y, 0.19, 0.19)
+    first, last = low + 4.0, RWLR_Y - 2.0
+    for index in range(16):
+        ybot = round(first + index * (last - first) / 15, 2)
+        device = top.device("nmos", 0.30, 0.13, LOADS_X + 0.75, ybot)
+        gate = sum(device["gate"]) / 2
+        pad = ybot - 0.40
+        top.box("poly", LOADS_X - 0.065, gate - 0.065, device["poly"][1], gate + 0.065)
+        top.box("poly", LOADS_X - 0.065, pad, LOADS_X + 0.065, gate)
+        top.pad(LOADS_X, pad)
+        top.via1(LOADS_X, pad, landing=False)
+        for y in (device["outer"], device["inner"]):
+            top.via1(LOADS_X + 0.75, y, landing=False)
+
+    # Metal3 lines: (net, y, x from, via2 x list)
+    x1, x2 = LOGIC1, LOGIC2
+    lines = [
+        ("KEN", KEN_LOW, 0, [x2 + 4.55]),
+        ("KEN", KEN_HIGH, 0, [x2 + 4.55]),
+        ("PCHB", PCHB_Y, 0, [x1 + 4.05, x2 + 4.05]),
+        ("LAT", LAT_Y, 0, [x1 + 4.05]),
+        ("LBL64", JOIN_Y, STRIP_A + 0.50, [STRIP_A + 0.50, STRIP_B + 0.50]),
+        ("LBL64", LBL64_Y, STRIP_B + 0.50, [STRIP_B + 0.50, x2 + 3.025]),
+        ("RWLR", RWLR_Y, STRIP_A - 0.65, [STRIP_A - 0.65, STRIP_C - 0.65, LOADS_X, x2 + 0.45]),
+        ("RCLK", rclk_low, x1 + 2.50, [x2 + 0.45]),
+        ("RCLK", rclk_mid, x1 + 0.95, [x2 + 0.45]),
+        ("LBL8", link8, STRIP_C + 0.50, [STRIP_C + 0.50, x1 + 2.50]),
+        ("PCHB", pchb8, x1 + 4.05, [x2 + 4.05]),
+    ]
+    for net, y, start, vias in lines:
+        left = min([start] + vias) - (0 if start == 0 else 0.15)
+        top.box("m3", left, y - 0.15, max(vias) + 0.15, y + 0.15)
+        for x in vias:
+            top.centred("via2", x, y, 0.19, 0.19)
+    for x in (STRIP_A - 0.65, STRIP_C - 0.65):
+        top.centred("m2", x, RWLR_Y, 0.26, 0.56)
+
+    # supply straps
+    for net, y in STRAPS:
+        top.box("m3", 0, y - 0.12, WIDTH, y + 0.12)
+
+    # ports
+    labels = [("m3", "KEN", 0.20, KEN_LOW), ("m3", "KEN", 0.20, KEN_HIGH),
+              ("m3", "PCHB", 0.20, PCHB_Y), ("m3", "LAT", 0.20, LAT_Y),
+              ("m2", "RCLK", x2 + 0.45, 0.30), ("m2", "WLOFF", x2 + 5.05, 0.30),
+              ("m3", "VSS", WIDTH / 2, 0.13), ("m3", "VDD", WIDTH / 2, 0.58)]
+    for layer, text, x, y in labels:
+        cell.shapes(layout.layer(*TEXT[layer])).insert(
+            pya.Text(text, pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))))
+
+    print("GBL8 %.2f um, LBL8 %.2f um" % (
+        max(y for _, y in gbl8) - min(y for _, y in gbl8), drain_c - base8 + 0.50))
+    return cell
+
+
+def main(build=os.path.join(ROOT, "build", "gds")):
+    os.makedirs(build, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cell = draw_replica(layout)
+    print("bbox", cell.dbbox())
+    write(layout, cell, os.path.join(build, "baulk_replica.gds"))
+
+
+if __name__ == "__main__":
+    main()
