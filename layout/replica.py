@@ -19,26 +19,35 @@ from periphery import Nets, Row, XN, XP, draw_slices       # noqa: E402
 # ------------------------------------------------------------------
 
 DRIVERS = {
+    # LAT: NAND of GN8 and RCLK, then the stacked inverter
     "XPL0": 1.00,  "XPL1": 1.00,  "XNL0": 1.40,  "XNL1": 1.40,
     "XPL2": 6.00,  "XPL3": 6.00,  "XNL2": 1.50,
+
+    # KEN: NAND of DET and RCLK, then the stacked inverter
     "XPK0": 0.30,  "XPK1": 0.30,  "XNK0": 0.40,  "XNK1": 0.40,
     "XPK2": 1.50,  "XPK3": 1.50,  "XNK2": 0.60,
+
+    # replica wordline driver
+    "XPI1": 2.00,  "XPI2": 2.00,  "XNI1": 0.80,
 }
-PIECE = {"n": 0.70, "p": 1.50}
+
+# widest piece: NMOS gated from the pad column at 0.95 must stay clear of it
+PIECE = {"p": 1.50, "n": 1.00, "n_left": 0.70}
+LOOSE = set()          # nets of NMOS pieces that found no PMOS terminal to strap to
 
 # ------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------
 
 TOTAL   = 87.63
-WIDTH   = 20.00
+WIDTH   = 20.30
 EDGE    = 0.75                 # outer cell edge sits this far inside, as in the column
 STRIP_A = 2.00                 # LBL64 run with the active stack at the top
 STRIP_B = 4.90                 # LBL64 return run, detector end at the top
-STRIP_C = 13.30                # LBL8
-LOADS_X = 6.10                 # RWLR track, XG loads to its right
-LOGIC1  = 7.00                 # wordline driver, GBL8 end and LAT driver, merge
-LOGIC2  = 14.50                # KEN and WLOFF drivers, both detectors
+LOGIC2  = 5.60                 # KEN and WLOFF drivers, both detectors
+LOADS_X = 11.30                # RWLR track, XG loads to its right
+LOGIC1  = 12.20                # wordline driver, GBL8 end and LAT driver, merge
+STRIP_C = 18.50                # LBL8
 RUNS    = {"LBL64": 32, "LBL8": 12}
 
 # Metal3 lines (y) and the supply straps of the column
@@ -48,7 +57,7 @@ RWLR_Y = TOTAL - EDGE - 1.25   # over the access pads of the top row
 STRAPS = [("VSS", 0.13), ("VDD", 0.58), ("VDD", TOTAL - 0.58), ("VSS", TOTAL - 0.13)]
 
 # logic zones: first slice heights, GBL8 end moved so the track is 39 um
-ZONE_WORDLINE, ZONE_LATCH, ZONE_MERGE, ZONE_KEN = 1.00, 28.00, 61.10, 64.00
+ZONE_WORDLINE, ZONE_LATCH, ZONE_MERGE, ZONE_KEN = 1.00, 28.00, 61.10, 67.50
 
 # ------------------------------------------------------------------
 # Read stack of the bitcell (column.BITCELL), x from the Activ centre
@@ -121,18 +130,27 @@ def draw_run(top, x0, base, rows, active):
 # Slices: series pairs folded into pieces, other devices attached
 # ------------------------------------------------------------------
 
-def split(width, side):
-    count = math.ceil(width / PIECE[side] - 1e-6)
-    return count, [round(width / count, 2)] * count
+def limit(side, pad):
+    return PIECE["p" if side == "p" else ("n_left" if pad < XN else "n")]
+
+
+def count(width, side, pad):
+    return math.ceil(round(width * 100) / round(limit(side, pad) * 100))
+
+
+def split(width, pieces):
+    """Pieces on the 10 nm grid that add up to width exactly."""
+    units = round(width * 100)
+    return [(units // pieces + (index < units % pieces)) / 100 for index in range(pieces)]
 
 
 def chain(side, ends, gates, names, pad):
     """Series pair ends[0] - names[0] - ends[1] - names[1] - ends[2], folded."""
     outer, middle, inner = ends
-    count = max(split(DRIVERS[name], side)[0] for name in names)
-    widths = [[round(DRIVERS[name] / count, 2)] * count for name in names]
+    pieces = max(count(DRIVERS[name], side, pad) for name in names)
+    widths = [split(DRIVERS[name], pieces) for name in names]
     specs = []
-    for piece in range(count):
+    for piece in range(pieces):
         first = ((widths[0][piece], 0.13, outer, middle), gates[0])
         second = ((widths[1][piece], 0.13, middle, inner), gates[1])
         if piece % 2:
@@ -149,16 +167,22 @@ def chain(side, ends, gates, names, pad):
 def attach(specs, side, name, supply, net, gate):
     """Put the pieces of a device beside the chain, strapped where the nets allow."""
     other = "p" if side == "n" else "n"
-    for width in split(DRIVERS[name], side)[1]:
-        free = [s for s in specs if side not in s and s["gate"][0] == gate]
+    pad = specs[0]["gate"][1]
+    width = DRIVERS[name]
+    for piece in split(width, count(width, side, pad)):
+        free = [s for s in specs if side not in s and other in s and s["gate"][0] == gate]
         strapped = [s for s in free if net in s[other][2:]]
-        spec = (strapped or free)[0]
-        if spec[other][3] == net:
-            spec[side], spec["strip"] = (width, 0.13, supply, net), True
-        elif spec[other][2] == net:
-            spec[side], spec["outer_strip"] = (width, 0.13, net, supply), True
+        if strapped and strapped[0][other][3] == net:
+            strapped[0].update({side: (piece, 0.13, supply, net), "strip": True})
+        elif strapped:
+            strapped[0].update({side: (piece, 0.13, net, supply), "outer_strip": True})
         else:
-            spec[side] = (width, 0.13, supply, net)
+            if side == "n":
+                LOOSE.add(net)
+            spec = free[0] if free else {"gate": (gate, pad)}
+            spec[side] = (piece, 0.13, supply, net)
+            if not free:
+                specs.append(spec)
     return specs
 
 
@@ -181,7 +205,6 @@ def wordline_slices():
         dict(n=(0.30, 0.13, "VSS", "RI1"), p=(0.60, 0.13, "VDD", "RI1"), gate=("RN2", 0.95),
              strip=True),
     ]
-    DRIVERS.update(XPI1=2.00, XPI2=2.00, XNI1=0.80)
     driver = chain("p", ("VDD", "RH", "RWLR"), ("RI1", "RI1"), ("XPI1", "XPI2"), 2.50)
     attach(driver, "n", "XNI1", "VSS", "RWLR", "RI1")
     return tap() + nand + nor + driver + tap()
@@ -220,13 +243,13 @@ def ken_slices():
     attach(nand, "p", "XPK1", "VDD", "K0", "RCLK")
     attach(nand, "p", "XPK0", "VDD", "K0", "DET")
     detectors = [
-        dict(n=(0.60, 0.13, "VSS", "DET"), p=(0.15, 0.30, "VDD", "DET"), gate=("LBL64", 3.025),
-             strip=True),
-        dict(p=(0.50, 0.13, "VDD", "LBL64"), gate=("PCHB", 4.05)),
         dict(n=(0.60, 0.13, "VSS", "WDET"), p=(0.15, 0.30, "VDD", "WDET"), gate=("RWLR", 0.95),
              strip=True),
         dict(n=(0.50, 0.13, "VSS", "WLOFF"), p=(1.00, 0.13, "VDD", "WLOFF"), gate=("WDET", 2.50),
              strip=True),
+        dict(n=(0.60, 0.13, "VSS", "DET"), p=(0.15, 0.30, "VDD", "DET"), gate=("LBL64", 3.025),
+             strip=True),
+        dict(p=(0.50, 0.13, "VDD", "LBL64"), gate=("PCHB", 4.05)),
     ]
     return tap() + driver + nand + tap() + detectors + tap()
 
@@ -239,10 +262,15 @@ def side_of(x):
     return {XN: "n", XP: "p"}.get(x, "g")
 
 
-def route(row, nets, net, x, lo=0, hi=TOTAL, sides="npg", extend=()):
-    """Metal1 stubs from every point of net in [lo, hi] to a Metal2 track at x."""
+def route(row, nets, net, x, lo=0, hi=TOTAL, sides="npg", extend=(), split_only=False):
+    """Metal1 stubs from every point of net in [lo, hi] to a Metal2 track at x.
+
+    split_only: the net joins the pieces of a folded chain, and one piece needs no track.
+    """
     points = [(px, py) for px, py in nets.points.get(net, [])
               if lo <= py <= hi and side_of(px) in sides]
+    if split_only and max(y for _, y in points) - min(y for _, y in points) < 1.5:
+        return points
     for px, py in points:
         if px != x:
             row.m1h(px, x, py)
@@ -297,7 +325,7 @@ def draw_replica(layout):
     drain_c = draw_run(top, STRIP_C, base8, RUNS["LBL8"], "pair")
     top.m2v(STRIP_A + 0.50, JOIN_Y, drain_a)
     top.m2v(STRIP_B + 0.50, JOIN_Y, LBL64_Y)
-    top.m2v(STRIP_C + 0.50, base8 - 0.50, drain_c)
+    top.box("m2", STRIP_C + 0.35, base8, STRIP_C + 0.65, TOTAL - EDGE)
 
     # logic strips
     strip1, row1, nets1, spans1 = logic_strip(layout, "baulk_replica_logic", [
@@ -313,8 +341,8 @@ def draw_replica(layout):
     route(row1, nets1, "RA3", 4.55, *wordline, sides="pg")
     route(row1, nets1, "RN2", 0.45, *wordline, sides="ng")
     route(row1, nets1, "RI1", 2.50, *wordline, sides="ng")
-    route(row1, nets1, "RH", 4.55, *wordline, sides="p")
-    drives = route(row1, nets1, "RWLR", LOADS_X - LOGIC1, *wordline, sides="p")
+    route(row1, nets1, "RH", 4.55, *wordline, sides="p", split_only=True)
+    drives = route(row1, nets1, "RWLR", LOADS_X - LOGIC1, *wordline, sides="np")
     rclk_low = pads(nets1, "RCLK", 2.50, *wordline)[0]
     row1.stack(2.50, rclk_low, "m3")
 
@@ -324,10 +352,13 @@ def draw_replica(layout):
     route(row1, nets1, "GN8", 0.45, *latch, sides="ng")
     rclk_mid = route(row1, nets1, "RCLK", 0.95, *latch, sides="g")[0][1]
     row1.centred("via2", 0.95, rclk_mid, 0.19, 0.19)
-    route(row1, nets1, "NL", 1.975, *latch, sides="n")
+    route(row1, nets1, "NL", 1.975, *latch, sides="n", split_only=True)
     route(row1, nets1, "L0", 2.50, *latch, sides="pg")
-    route(row1, nets1, "LH", 4.55, *latch, sides="p")
+    route(row1, nets1, "LH", 4.55, *latch, sides="p", split_only=True)
     route(row1, nets1, "LAT", 4.05, *latch, sides="p", extend=[LAT_Y])
+    if "LAT" in LOOSE:
+        route(row1, nets1, "LAT", 0.45, *latch, sides="n", extend=[LAT_Y])
+        row1.centred("via2", 0.45, LAT_Y, 0.19, 0.19)
     pchb = pads(nets1, "PCHB", 4.05, *latch)[0]
     route(row1, nets1, "PCHB", 4.05, *latch, sides="g", extend=[PCHB_Y])
     assert pchb < PCHB_Y - 0.5 < min(y for _, y in nets1.points["LAT"]) - 1.0
@@ -343,6 +374,11 @@ def draw_replica(layout):
     # KEN NAND and driver, detectors, WLOFF driver
     route(row2, nets2, "K0", 2.50, sides="pg")
     route(row2, nets2, "KEN", 4.55, sides="p", extend=[KEN_LOW, KEN_HIGH])
+    if "KEN" in LOOSE:
+        route(row2, nets2, "KEN", 1.975, sides="n", extend=[KEN_HIGH])
+        row2.centred("via2", 1.975, KEN_HIGH, 0.19, 0.19)
+    route(row2, nets2, "KH", 3.025, hi=ZONE_KEN + 20, sides="p", split_only=True)
+    route(row2, nets2, "NK", 1.975, sides="n", split_only=True)
     route(row2, nets2, "RCLK", 0.45, sides="g", extend=[0, rclk_low, rclk_mid])
     route(row2, nets2, "DET", 0.95, sides="ng")
     route(row2, nets2, "LBL64", 3.025, sides="pg", extend=[LBL64_Y])
@@ -388,7 +424,7 @@ def draw_replica(layout):
     ]
     for net, y, start, vias in lines:
         left = min([start] + vias) - (0 if start == 0 else 0.15)
-        top.box("m3", left, y - 0.15, max(vias) + 0.15, y + 0.15)
+        top.box("m3", left, y - 0.15, max([start] + vias) + 0.15, y + 0.15)
         for x in vias:
             top.centred("via2", x, y, 0.19, 0.19)
     for x in (STRIP_A - 0.65, STRIP_C - 0.65):
@@ -402,13 +438,14 @@ def draw_replica(layout):
     labels = [("m3", "KEN", 0.20, KEN_LOW), ("m3", "KEN", 0.20, KEN_HIGH),
               ("m3", "PCHB", 0.20, PCHB_Y), ("m3", "LAT", 0.20, LAT_Y),
               ("m2", "RCLK", x2 + 0.45, 0.30), ("m2", "WLOFF", x2 + 5.05, 0.30),
-              ("m3", "VSS", WIDTH / 2, 0.13), ("m3", "VDD", WIDTH / 2, 0.58)]
+              ] + [("m3", net, WIDTH / 2, y) for net, y in STRAPS]
     for layer, text, x, y in labels:
         cell.shapes(layout.layer(*TEXT[layer])).insert(
             pya.Text(text, pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))))
 
-    print("GBL8 %.2f um, LBL8 %.2f um" % (
-        max(y for _, y in gbl8) - min(y for _, y in gbl8), drain_c - base8 + 0.50))
+    print("GBL8 %.2f um, LBL8 %.2f um, LBL64 runs %.2f and %.2f um" % (
+        max(y for _, y in gbl8) - min(y for _, y in gbl8), TOTAL - EDGE - base8,
+        drain_a - JOIN_Y, LBL64_Y - JOIN_Y))
     return cell
 
 
