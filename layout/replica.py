@@ -56,8 +56,10 @@ JOIN_Y, LBL64_Y = 6.80, 84.75
 RWLR_Y = TOTAL - EDGE - 1.25   # over the access pads of the top row
 STRAPS = [("VSS", 0.13), ("VDD", 0.58), ("VDD", TOTAL - 0.58), ("VSS", TOTAL - 0.13)]
 
-# logic zones: first slice heights, GBL8 end moved so the track is 39 um
-ZONE_WORDLINE, ZONE_LATCH, ZONE_MERGE, ZONE_KEN = 1.00, 28.00, 61.10, 67.50
+# logic zones: the LAT NAND and GBL8 end below PCHB, the LAT driver above it, the
+# merge placed for the length of a column's GBL, the enable strip hung from the top
+WORDLINE_START, LATCH_TOP, DRIVER_START, ENABLE_TOP = 1.00, 39.60, 41.20, 83.50
+GBL8_LENGTH = 39.00
 
 # ------------------------------------------------------------------
 # Read stack of the bitcell (column.BITCELL), x from the Activ centre
@@ -211,18 +213,22 @@ def wordline_slices():
 
 
 def latch_slices():
+    nand = chain("n", ("VSS", "NL", "L0"), ("RCLK", "GN8"), ("XNL1", "XNL0"), 0.95)
+    attach(nand, "p", "XPL1", "VDD", "L0", "RCLK")
+    attach(nand, "p", "XPL0", "VDD", "L0", "GN8")
     keeper = [
         dict(n=(0.30, 0.13, "VSS", "GN8"), p=(0.30, 0.13, "VDD", "GN8"), gate=("GBL8", 3.025),
              strip=True),
         dict(p=(0.15, 0.50, "VDD", "GBL8"), gate=("GN8", 2.50)),
         dict(p=(0.50, 0.13, "GBL8", "VDD"), gate=("PCHB", 4.05), join="p"),
     ]
-    nand = chain("n", ("VSS", "NL", "L0"), ("RCLK", "GN8"), ("XNL1", "XNL0"), 0.95)
-    attach(nand, "p", "XPL1", "VDD", "L0", "RCLK")
-    attach(nand, "p", "XPL0", "VDD", "L0", "GN8")
+    return tap() + nand + keeper
+
+
+def lat_driver_slices():
     driver = chain("p", ("VDD", "LH", "LAT"), ("L0", "L0"), ("XPL2", "XPL3"), 2.50)
     attach(driver, "n", "XNL2", "VSS", "LAT", "L0")
-    return tap() + keeper + nand + tap() + driver + tap()
+    return tap() + driver + tap()
 
 
 def merge_slices():
@@ -291,22 +297,35 @@ def pads(nets, net, x, lo=0, hi=TOTAL):
     return sorted(y for px, y in nets.points.get(net, []) if px == x and lo <= y <= hi)
 
 
-def logic_strip(layout, name, zones):
-    cell = layout.create_cell(name)
-    row = Row(layout, cell)
+def measure(layout, specs):
+    """Height of a zone and its net points, from a trial drawing at 0."""
+    trial = layout.create_cell("baulk_replica_trial")
     nets = Nets()
-    spans = []
-    for start, specs in zones:
-        top, _ = draw_slices(row, specs, start, nets)
-        spans.append((start, top))
-        row.box("nwell", 2.40, start - 0.30, 4.70, top + 0.30)
-    tie_gates(row, nets)
-    for x, supply in ((XN, 0), (XP, 1)):
-        row.box("m2", x - 0.15, 0, x + 0.15, TOTAL)
-        for net, y in STRAPS:
-            if net == ("VSS", "VDD")[supply]:
-                row.centred("via2", x, y, 0.19, 0.19)
-    return cell, row, nets, spans
+    top, _ = draw_slices(Row(layout, trial), specs, 0, nets)
+    layout.delete_cell(trial.cell_index())
+    return top, nets
+
+
+class Strip:
+    def __init__(self, layout, name):
+        self.cell = layout.create_cell(name)
+        self.row = Row(layout, self.cell)
+        self.nets = Nets()
+        self.spans = []
+
+    def zone(self, specs, start):
+        top, _ = draw_slices(self.row, specs, start, self.nets)
+        self.spans.append((start, top))
+        return start, top
+
+    def finish(self):
+        tie_gates(self.row, self.nets)
+        self.row.box("nwell", 2.40, self.spans[0][0] - 0.30, 4.70, self.spans[-1][1] + 0.30)
+        for x, net in ((XN, "VSS"), (XP, "VDD")):
+            self.row.box("m2", x - 0.15, 0, x + 0.15, TOTAL)
+            for name, y in STRAPS:
+                if name == net:
+                    self.row.centred("via2", x, y, 0.19, 0.19)
 
 
 # ------------------------------------------------------------------
@@ -328,16 +347,25 @@ def draw_replica(layout):
     top.box("m2", STRIP_C + 0.35, base8, STRIP_C + 0.65, TOTAL - EDGE)
 
     # logic strips
-    strip1, row1, nets1, spans1 = logic_strip(layout, "baulk_replica_logic", [
-        (ZONE_WORDLINE, wordline_slices()), (ZONE_LATCH, latch_slices()),
-        (ZONE_MERGE, merge_slices())])
-    strip2, row2, nets2, spans2 = logic_strip(layout, "baulk_replica_enable", [
-        (ZONE_KEN, ken_slices())])
-    cell.insert(pya.DCellInstArray(strip1.cell_index(), pya.DTrans(LOGIC1, 0)))
-    cell.insert(pya.DCellInstArray(strip2.cell_index(), pya.DTrans(LOGIC2, 0)))
+    strip1, strip2 = Strip(layout, "baulk_replica_logic"), Strip(layout, "baulk_replica_enable")
+    row1, nets1, row2, nets2 = strip1.row, strip1.nets, strip2.row, strip2.nets
+    wordline = strip1.zone(wordline_slices(), WORDLINE_START)
+    specs = latch_slices()
+    latch = strip1.zone(specs, LATCH_TOP - measure(layout, specs)[0])
+    lat = strip1.zone(lat_driver_slices(), DRIVER_START)
+    specs = merge_slices()
+    height, trial = measure(layout, specs)
+    offset = [y for x, y in trial.points["GBL8"] if x == XN][0]
+    keeper = pads(nets1, "GBL8", 3.025)[0]
+    merge = strip1.zone(specs, max(keeper + GBL8_LENGTH - offset, lat[1] + 1.20))
+    specs = ken_slices()
+    strip2.zone(specs, ENABLE_TOP - measure(layout, specs)[0])
+    assert wordline[1] + 1.0 < latch[0]
+    for strip, x in ((strip1, LOGIC1), (strip2, LOGIC2)):
+        strip.finish()
+        cell.insert(pya.DCellInstArray(strip.cell.cell_index(), pya.DTrans(x, 0)))
 
     # wordline driver
-    wordline = spans1[0]
     route(row1, nets1, "RA3", 4.55, *wordline, sides="pg")
     route(row1, nets1, "RN2", 0.45, *wordline, sides="ng")
     route(row1, nets1, "RI1", 2.50, *wordline, sides="ng")
@@ -346,25 +374,23 @@ def draw_replica(layout):
     rclk_low = pads(nets1, "RCLK", 2.50, *wordline)[0]
     row1.stack(2.50, rclk_low, "m3")
 
-    # GBL8 end, LAT NAND and driver
-    latch = spans1[1]
+    # LAT NAND, GBL8 end and LAT driver
     gbl8 = route(row1, nets1, "GBL8", 3.025)
     route(row1, nets1, "GN8", 0.45, *latch, sides="ng")
     rclk_mid = route(row1, nets1, "RCLK", 0.95, *latch, sides="g")[0][1]
     row1.centred("via2", 0.95, rclk_mid, 0.19, 0.19)
     route(row1, nets1, "NL", 1.975, *latch, sides="n", split_only=True)
-    route(row1, nets1, "L0", 2.50, *latch, sides="pg")
-    route(row1, nets1, "LH", 4.55, *latch, sides="p", split_only=True)
-    route(row1, nets1, "LAT", 4.05, *latch, sides="p", extend=[LAT_Y])
+    route(row1, nets1, "L0", 2.50, latch[0], lat[1])
+    route(row1, nets1, "LH", 4.55, *lat, sides="p", split_only=True)
+    route(row1, nets1, "LAT", 4.05, *lat, sides="p", extend=[LAT_Y])
     if "LAT" in LOOSE:
-        route(row1, nets1, "LAT", 0.45, *latch, sides="n", extend=[LAT_Y])
+        route(row1, nets1, "LAT", 0.45, *lat, sides="n", extend=[LAT_Y])
         row1.centred("via2", 0.45, LAT_Y, 0.19, 0.19)
     pchb = pads(nets1, "PCHB", 4.05, *latch)[0]
     route(row1, nets1, "PCHB", 4.05, *latch, sides="g", extend=[PCHB_Y])
     assert pchb < PCHB_Y - 0.5 < min(y for _, y in nets1.points["LAT"]) - 1.0
 
     # merge, GBL8 pull-down and LBL8 precharge
-    merge = spans1[2]
     route(row1, nets1, "G8", 4.55, *merge, sides="pg")
     link8 = pads(nets1, "LBL8", 2.50)[0]
     route(row1, nets1, "LBL8", 2.50, *merge, sides="pg")
@@ -372,12 +398,12 @@ def draw_replica(layout):
     row1.stack(4.05, pchb8, "m3")
 
     # KEN NAND and driver, detectors, WLOFF driver
-    route(row2, nets2, "K0", 2.50, sides="pg")
+    route(row2, nets2, "K0", 2.50)
     route(row2, nets2, "KEN", 4.55, sides="p", extend=[KEN_LOW, KEN_HIGH])
     if "KEN" in LOOSE:
         route(row2, nets2, "KEN", 1.975, sides="n", extend=[KEN_HIGH])
         row2.centred("via2", 1.975, KEN_HIGH, 0.19, 0.19)
-    route(row2, nets2, "KH", 3.025, hi=ZONE_KEN + 20, sides="p", split_only=True)
+    route(row2, nets2, "KH", 3.025, sides="p", split_only=True)
     route(row2, nets2, "NK", 1.975, sides="n", split_only=True)
     route(row2, nets2, "RCLK", 0.45, sides="g", extend=[0, rclk_low, rclk_mid])
     route(row2, nets2, "DET", 0.95, sides="ng")
