@@ -354,7 +354,7 @@ def draw_replica(layout):
     latch = strip1.zone(specs, LATCH_TOP - measure(layout, specs)[0])
     lat = strip1.zone(lat_driver_slices(), DRIVER_START)
     specs = merge_slices()
-    height, trial = measure(layout, specs)
+    _, trial = measure(layout, specs)
     offset = [y for x, y in trial.points["GBL8"] if x == XN][0]
     keeper = pads(nets1, "GBL8", 3.025)[0]
     merge = strip1.zone(specs, max(keeper + GBL8_LENGTH - offset, lat[1] + 1.20))
@@ -481,7 +481,6 @@ def main(build=os.path.join(ROOT, "build", "gds")):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     cell = draw_replica(layout)
-    print("bbox", cell.dbbox())
     write(layout, cell, os.path.join(build, "baulk_replica.gds"))
 
 
