@@ -115,14 +115,4 @@ XCOL15
 + WBL15 WBLB15 PCHB KEN LAT DOUT15 VDD VSS  baulk_column
 XWRITE15  DIN15 WCLK WBL15 WBLB15 VDD VSS  baulk_write_driver
 
-*-------------------------------------------------------------------------------
-* Wire estimates, 0.15 fF/um
-*-------------------------------------------------------------------------------
-* phase lines cross the array and the periphery, about 60 um
-CPCHB  PCHB  VSS  9f
-CKEN   KEN   VSS  9f
-CLAT   LAT   VSS  9f
-CRCLK  RCLK  VSS  4f   $ to the read decoder, 25 um
-CWCLK  WCLK  VSS  9f   $ to the write decoder and 16 write drivers
-
 .ends

@@ -19,9 +19,9 @@ from periphery import Nets, Row, XN, XP, draw_slices       # noqa: E402
 # ------------------------------------------------------------------
 
 DRIVERS = {
-    # LAT: NAND of GN8 and RCLK, then the stacked inverter
+    # LAT: NAND of GN8 and RCLK, then the inverter, its PMOS in two halves
     "XPL0": 1.00,  "XPL1": 1.00,  "XNL0": 1.40,  "XNL1": 1.40,
-    "XPL2": 6.00,  "XPL3": 6.00,  "XNL2": 1.50,
+    "XPL2": 1.50,  "XPL2B": 1.50, "XNL2": 1.50,
 
     # KEN: NAND of DET and RCLK, then the stacked inverter
     "XPK0": 0.30,  "XPK1": 0.30,  "XNK0": 0.40,  "XNK1": 0.40,
@@ -226,7 +226,7 @@ def latch_slices():
 
 
 def lat_driver_slices():
-    driver = chain("p", ("VDD", "LH", "LAT"), ("L0", "L0"), ("XPL2", "XPL3"), 2.50)
+    driver = chain("p", ("VDD", "LAT", "VDD"), ("L0", "L0"), ("XPL2", "XPL2B"), 2.50)
     attach(driver, "n", "XNL2", "VSS", "LAT", "L0")
     return tap() + driver + tap()
 
@@ -381,7 +381,6 @@ def draw_replica(layout):
     row1.centred("via2", 0.95, rclk_mid, 0.19, 0.19)
     route(row1, nets1, "NL", 1.975, *latch, sides="n", split_only=True)
     route(row1, nets1, "L0", 2.50, latch[0], lat[1])
-    route(row1, nets1, "LH", 4.55, *lat, sides="p", split_only=True)
     route(row1, nets1, "LAT", 4.05, *lat, sides="p", extend=[LAT_Y])
     if "LAT" in LOOSE:
         route(row1, nets1, "LAT", 0.45, *lat, sides="n", extend=[LAT_Y])
