@@ -14,6 +14,9 @@ XRDEC  ra0 ra1 ra2 ra3 rclk
 XWDEC  wa0 wa1 wa2 wa3 wclk
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0  baulk_decoder
 
+* joining tracks of the drawn macro on the phase lines
+.include $ROOT/benches/stim/phase_wire.inc
+
 *-------------------------------------------------------------------------------
 * Gate loads of the undrawn columns and their write drivers
 *-------------------------------------------------------------------------------

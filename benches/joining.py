@@ -7,7 +7,8 @@
 The value is the net's capacitance in the flat extraction of the whole macro,
 less the capacitance that the extraction of each leaf block already puts on
 the ports that the net joins. Coupling to another net counts as capacitance to
-ground on both nets.
+ground on both nets. SPICE names are not case sensitive, and the extraction
+writes inner nets in lower case.
 """
 import argparse
 import re
@@ -44,7 +45,7 @@ def net_capacitance(body):
             raise ValueError(f"unreadable capacitor: {line}")
         value = spice_number(words[3])
         for net in words[1:3]:
-            total[net] = total.get(net, 0.0) + value * 1e15
+            total[net.upper()] = total.get(net.upper(), 0.0) + value * 1e15
     return total
 
 
@@ -64,7 +65,7 @@ def joining(schematic, macro, leaves):
     for name, text in leaves.items():
         _, ports, leaf_body = subckt(text, name)
         caps = net_capacitance(leaf_body)
-        leaf_ports[name.lower()] = [(port, caps.get(port, 0.0)) for port in ports]
+        leaf_ports[name.lower()] = [(port, caps.get(port.upper(), 0.0)) for port in ports]
 
     in_leaves = {}
     for line in body:
@@ -84,9 +85,9 @@ def joining(schematic, macro, leaves):
     for net in sorted(in_leaves):
         if net in SUPPLIES:
             continue
-        if net not in in_macro:
+        if net.upper() not in in_macro:
             raise ValueError(f"net {net} is not in the macro extraction")
-        result[net] = in_macro[net] - in_leaves[net]
+        result[net] = in_macro[net.upper()] - in_leaves[net]
     return result
 
 

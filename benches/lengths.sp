@@ -86,7 +86,9 @@ XLLATN  0    lat   0    0    sg13_lv_nmos  w=3.15u  l=0.13u  ad=1.071p  as=1.071
 CPCHB   pchb  0  9f
 CKEN    ken   0  9f
 CLAT    lat   0  9f
-CRCLK   rclk  0  4f
+
+* joining tracks of the drawn macro on the phase lines
+.include $ROOT/benches/stim/phase_wire.inc
 
 *-------------------------------------------------------------------------------
 * Local bitlines: d discharges, w discharges through a weak cell, h holds high

@@ -259,6 +259,15 @@ def standby_file():
                 node = f"{instance}.xcol{b}.xcell{k}"
                 lines.append(f".ic v({node}_q)={level[bit]} v({node}_qb)={level[1 - bit]}")
 
+        # Output latches hold word 0, as after a read of it. Without these the
+        # latch settled by a race at time 0, which a change of the SB pull-down
+        # turned round (doc/design_notes.rst, section 6.12).
+        lines.append(f"* {instance} output latches")
+        for b in range(BITS):
+            bit = words[0] >> b & 1
+            node = f"{instance}.xcol{b}.xlatch"
+            lines.append(f".ic v({node}_s)={level[bit]} v({node}_sb)={level[1 - bit]}")
+
         # write bitlines hold the last word written
         lines.append(f"* {instance} write bitlines")
         for b in range(BITS):
@@ -287,6 +296,50 @@ def macro_start_file(name="macro_start_ic.inc", separator="."):
     return {name: "\n".join(lines) + "\n"}
 
 
+# Joining-track capacitance of the drawn macro, written by benches/joining.py
+# from the macro extraction. The macro's own netlist holds no capacitor,
+# because LVS refuses ideal elements, so the benches take a copy with these.
+WIRE = STIM.parent / "macro_wire.inc"
+PHASE_NETS = ["PCHB", "KEN", "LAT", "RCLK", "WCLK", "WLOFF"]
+
+
+def wire_lines(path=WIRE):
+    lines = [line for line in path.read_text().splitlines() if line.startswith("CJ_")]
+    if not lines:
+        raise ValueError(f"{path}: no joining capacitor")
+    for line in lines:
+        words = line.split()
+        if len(words) != 4 or words[2] != "VSS" or not words[3].endswith("f"):
+            raise ValueError(f"{path}: unreadable line: {line}")
+    return lines
+
+
+def macro_body(netlist):
+    text = netlist.read_text()
+    body = text[text.index(".subckt baulk_macro"):text.index(".ends")]
+    return re.sub(r"\n\+", " ", body).splitlines()
+
+
+def wired_macro_file(netlist=STIM.parent.parent / "cells" / "baulk_macro.spice"):
+    lines = banner("macro_wired.inc", "*")
+    for statement in macro_body(netlist):
+        if statement.startswith(".subckt"):
+            statement = statement.replace("baulk_macro", "baulk_macro_wired", 1)
+        lines.append(statement)
+    lines += ["", "* joining tracks, from the macro extraction"] + wire_lines() + [".ends"]
+    return {"macro_wired.inc": "\n".join(lines) + "\n"}
+
+
+def phase_wire_file():
+    # the phase lines' share for the benches that hold one column
+    lines = banner("phase_wire.inc", "*")
+    for line in wire_lines():
+        name, net, _, value = line.split()
+        if net in PHASE_NETS:
+            lines.append(f"{name.lower():<10} {net.lower():<8} 0  {value}")
+    return {"phase_wire.inc": "\n".join(lines) + "\n"}
+
+
 # supply group of each instance of the macro, by instance name
 SUPPLY_GROUPS = [("XTIMING", "vdd_timing"), ("XREPLICA", "vdd_replica"),
                  ("XRDEC", "vdd_read_decoder"), ("XWDEC", "vdd_write_decoder"),
@@ -297,9 +350,7 @@ def split_macro_file(netlist=STIM.parent.parent / "cells" / "baulk_macro.spice")
     # The macro with one supply pin for each block group, so the energy of each
     # can be read. It is made from the macro's own netlist, so the two cannot
     # differ in anything but the supply nets.
-    text = netlist.read_text()
-    body = text[text.index(".subckt baulk_macro"):text.index(".ends") + len(".ends")]
-    statements = re.sub(r"\n\+", " ", body).splitlines()
+    statements = macro_body(netlist) + wire_lines() + [".ends"]
     supplies = [net for _, net in SUPPLY_GROUPS]
     lines = banner("macro_split.inc", "*")
     for statement in statements:
@@ -340,6 +391,8 @@ def generate():
     files.update(macro_start_file())
     files.update(macro_start_file("macro_flat_ic.inc", "_"))
     files.update(split_macro_file())
+    files.update(wired_macro_file())
+    files.update(phase_wire_file())
     return files
 
 

@@ -5,6 +5,7 @@ baulk_macro standby current in three data states, with the share of each block
 *-------------------------------------------------------------------------------
 .include $ROOT/cells/baulk_column.spice
 .include $ROOT/cells/baulk_macro.spice
+.include $ROOT/benches/stim/macro_wired.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/stim/standby_ic.inc
 .param vdd=1.2
@@ -62,7 +63,7 @@ XONES_TIE_DIN15  ones_din15   vdrv  vdrv  0  sg13g2_inv_1
 XONES ones_clk ones_re ones_we ones_ra0 ones_ra1 ones_ra2 ones_ra3 ones_wa0 ones_wa1 ones_wa2 ones_wa3
 + ones_din0 ones_din1 ones_din2 ones_din3 ones_din4 ones_din5 ones_din6 ones_din7 ones_din8 ones_din9 ones_din10 ones_din11 ones_din12 ones_din13 ones_din14 ones_din15
 + ones_dout0 ones_dout1 ones_dout2 ones_dout3 ones_dout4 ones_dout5 ones_dout6 ones_dout7 ones_dout8 ones_dout9 ones_dout10 ones_dout11 ones_dout12 ones_dout13 ones_dout14 ones_dout15
-+ vdd_ones 0 baulk_macro
++ vdd_ones 0 baulk_macro_wired
 
 * each DOUT drives a kit inverter and 10 fF
 XONES_LOAD0   ones_load0   ones_dout0   vdrv  0  sg13g2_inv_1
@@ -133,7 +134,7 @@ XZEROS_TIE_DIN15  zeros_din15   vdrv  vdrv  0  sg13g2_inv_1
 XZEROS zeros_clk zeros_re zeros_we zeros_ra0 zeros_ra1 zeros_ra2 zeros_ra3 zeros_wa0 zeros_wa1 zeros_wa2 zeros_wa3
 + zeros_din0 zeros_din1 zeros_din2 zeros_din3 zeros_din4 zeros_din5 zeros_din6 zeros_din7 zeros_din8 zeros_din9 zeros_din10 zeros_din11 zeros_din12 zeros_din13 zeros_din14 zeros_din15
 + zeros_dout0 zeros_dout1 zeros_dout2 zeros_dout3 zeros_dout4 zeros_dout5 zeros_dout6 zeros_dout7 zeros_dout8 zeros_dout9 zeros_dout10 zeros_dout11 zeros_dout12 zeros_dout13 zeros_dout14 zeros_dout15
-+ vdd_zeros 0 baulk_macro
++ vdd_zeros 0 baulk_macro_wired
 
 * each DOUT drives a kit inverter and 10 fF
 XZEROS_LOAD0   zeros_load0   zeros_dout0   vdrv  0  sg13g2_inv_1
@@ -204,7 +205,7 @@ XCHECK_TIE_DIN15  check_din15   vdrv  vdrv  0  sg13g2_inv_1
 XCHECK check_clk check_re check_we check_ra0 check_ra1 check_ra2 check_ra3 check_wa0 check_wa1 check_wa2 check_wa3
 + check_din0 check_din1 check_din2 check_din3 check_din4 check_din5 check_din6 check_din7 check_din8 check_din9 check_din10 check_din11 check_din12 check_din13 check_din14 check_din15
 + check_dout0 check_dout1 check_dout2 check_dout3 check_dout4 check_dout5 check_dout6 check_dout7 check_dout8 check_dout9 check_dout10 check_dout11 check_dout12 check_dout13 check_dout14 check_dout15
-+ vdd_check 0 baulk_macro
++ vdd_check 0 baulk_macro_wired
 
 * each DOUT drives a kit inverter and 10 fF
 XCHECK_LOAD0   check_load0   check_dout0   vdrv  0  sg13g2_inv_1

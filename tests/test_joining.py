@@ -16,8 +16,8 @@ XTWO  N    B  VDD VSS  leaf_two
 """
 
 MACRO = """.subckt baulk_macro CLK A B VDD VSS
-C0 N VSS 5f
-C1 N CLK 1e-15
+C0 n VSS 5f
+C1 n CLK 1e-15
 C2 CLK VSS 3.5f
 C3 B VSS 0.02f
 X0 N CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -60,7 +60,7 @@ def test_missing_leaf_fails():
 
 def test_net_missing_from_macro_fails():
     with pytest.raises(ValueError):
-        joining.joining(SCHEMATIC, MACRO.replace("C0 N VSS 5f\nC1 N CLK 1e-15\n", ""), LEAVES)
+        joining.joining(SCHEMATIC, MACRO.replace("C0 n VSS 5f\nC1 n CLK 1e-15\n", ""), LEAVES)
 
 
 def test_garbled_capacitor_fails():

@@ -223,7 +223,7 @@ def test_read_access_and_energy_records():
 
 def test_standby_initial_conditions():
     lines = FILES["standby_ic.inc"].splitlines()
-    assert len([line for line in lines if line.startswith(".ic")]) == 3 * (256 + 16)
+    assert len([line for line in lines if line.startswith(".ic")]) == 3 * (256 + 16 + 16)
     assert ".ic v(xones.xcol15.xcell3_q)={vdd} v(xones.xcol15.xcell3_qb)=0" in lines
     assert ".ic v(xzeros.xcol15.xcell3_q)=0 v(xzeros.xcol15.xcell3_qb)={vdd}" in lines
     assert ".ic v(xcheck.xcol0.xcell0_q)={vdd} v(xcheck.xcol0.xcell0_qb)=0" in lines
@@ -231,6 +231,11 @@ def test_standby_initial_conditions():
     assert ".ic v(xcheck.wbl0)=0 v(xcheck.wblb0)={vdd}" in lines      # word 15 is 0xAAAA
     assert ".ic v(xcheck.wbl1)={vdd} v(xcheck.wblb1)=0" in lines
     assert ".ic v(xones.wbl7)={vdd} v(xones.wblb7)=0" in lines
+    # output latches hold word 0, so DOUT0 is 1 and DOUT1 is 0 in the checkerboard
+    assert ".ic v(xcheck.xcol0.xlatch_s)={vdd} v(xcheck.xcol0.xlatch_sb)=0" in lines
+    assert ".ic v(xcheck.xcol1.xlatch_s)=0 v(xcheck.xcol1.xlatch_sb)={vdd}" in lines
+    assert ".ic v(xzeros.xcol9.xlatch_s)=0 v(xzeros.xcol9.xlatch_sb)={vdd}" in lines
+    assert ".ic v(xones.xcol9.xlatch_s)={vdd} v(xones.xcol9.xlatch_sb)=0" in lines
 
 
 def test_pins_start_at_their_first_level():
@@ -260,10 +265,11 @@ def test_split_macro_keeps_every_connection():
     macro = (Path(patterns.__file__).parents[1] / "cells" / "baulk_macro.spice").read_text()
     joined = re.sub(r"\n\+", " ", macro)
     original = {line.split()[0]: line.split() for line in joined.splitlines()
-                if line.startswith(("X", "C"))}
+                if line.startswith("X")}
+    original.update({line.split()[0]: line.split() for line in patterns.wire_lines()})
     split = {line.split()[0]: line.split() for line in FILES["macro_split.inc"].splitlines()
              if line.startswith(("X", "C"))}
-    assert original.keys() == split.keys() and len(split) == 36 + 5
+    assert original.keys() == split.keys() and len(split) == 36 + len(patterns.wire_lines())
     groups = dict(patterns.SUPPLY_GROUPS)
     for name, words in split.items():
         changed = [(a, b) for a, b in zip(original[name], words) if a != b]
@@ -273,6 +279,38 @@ def test_split_macro_keeps_every_connection():
             supply = next(net for prefix, net in groups.items() if name.startswith(prefix))
             assert changed == [("VDD", supply.upper())]
     assert "XCOL15" in split and split["XWRITE3"][-3] == "VDD_WRITE_DRIVERS"
+
+
+def test_wired_macro_is_the_macro_and_its_tracks():
+    macro = (Path(patterns.__file__).parents[1] / "cells" / "baulk_macro.spice").read_text()
+    joined = re.sub(r"\n\+", " ", macro)
+    wired = FILES["macro_wired.inc"]
+    body = [line for line in wired.splitlines() if line.startswith("X")]
+    assert body == [line for line in joined.splitlines() if line.startswith("X")]
+    caps = [line.split() for line in wired.splitlines() if line.startswith("CJ_")]
+    assert caps and all(words[2] == "VSS" for words in caps)
+    assert ".subckt baulk_macro_wired CLK RE WE" in wired and wired.rstrip().endswith(".ends")
+    assert "CJ_RCLK" in [words[0] for words in caps]
+
+
+def test_phase_wire_keeps_the_phase_nets_on_ground():
+    lines = [line.split() for line in FILES["phase_wire.inc"].splitlines() if line.startswith("cj_")]
+    nets = sorted(words[1] for words in lines)
+    assert set(nets) <= {net.lower() for net in patterns.PHASE_NETS} and "rclk" in nets
+    assert all(words[2] == "0" for words in lines)
+
+
+def test_wire_file_must_hold_capacitors(tmp_path):
+    empty = tmp_path / "wire.inc"
+    empty.write_text("* nothing\n")
+    with pytest.raises(ValueError):
+        patterns.wire_lines(empty)
+    garbled = tmp_path / "garbled.inc"
+    garbled.write_text("CJ_RCLK RCLK 0 12f\n")
+    with pytest.raises(ValueError):
+        patterns.wire_lines(garbled)
+    with pytest.raises(FileNotFoundError):
+        patterns.wire_lines(tmp_path / "missing.inc")
 
 
 def test_split_macro_refuses_a_stray_instance(tmp_path):
