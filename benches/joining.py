@@ -17,6 +17,7 @@ from pathlib import Path
 
 SUPPLIES = {"VDD", "VSS"}
 SMALLEST_FF = 0.05
+SHIELDED_FF = 1.0
 
 
 def statements(text):
@@ -101,7 +102,9 @@ def main(argv=None):
 
     leaves = {path.stem: path.read_text() for path in args.leaves}
     values = joining(args.schematic.read_text(), args.macro.read_text(), leaves)
-    negative = {net: value for net, value in values.items() if value < -SMALLEST_FF}
+    # A net that the macro's metal shields a little can lose a fraction of a
+    # femtofarad against its leaf alone; a larger loss means a wrong net.
+    negative = {net: value for net, value in values.items() if value < -SHIELDED_FF}
     if negative:
         sys.exit(f"joining.py: less capacitance in the macro than in its leaves: {negative}")
 

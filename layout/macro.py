@@ -11,10 +11,10 @@ BUILD = os.path.join(ROOT, "build", "gds")
 
 LAYERS = {
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
 }
-TEXT = {"m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
-LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4"}
+TEXT = {"m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
+LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5"}
 
 # ------------------------------------------------------------------
 # Blocks (um)
@@ -49,7 +49,7 @@ PCHB_LINES = (26.14, 40.14, 61.49)
 REPLICA_LINES = {"PCHB": (40.14,), "KEN": (22.80, 64.83), "LAT": (44.58,)}
 ARRAY_RAILS = {"VSS": (0.13, 87.50), "VDD": (0.58, 87.05)}
 DOUT_NODE = (2.25, 52.20)             # Metal1 strip of the column's DOUT
-DOUT_X = 1.90                         # its Metal4 run, clear of the LBL and the row's Metal4
+DOUT_X = 1.90                         # its Metal5 run, clear of the row's Metal4
 
 # ------------------------------------------------------------------
 # Floorplan
@@ -119,7 +119,8 @@ class Macro:
         self.box(layer, x - width / 2, y1, x + width / 2, y2)
 
     def via(self, cut, x, y):
-        lower, upper = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4")}[cut]
+        lower, upper = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"),
+                        "via4": ("m4", "m5")}[cut]
         self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         for layer in (lower, upper):
             self.box(layer, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
@@ -216,8 +217,12 @@ def join_bits(macro):
         macro.vline("m2", x, y - 0.25, y + 0.25)          # Metal2 minimum area
         macro.hline("m3", x0 + DOUT_X - 0.15, x + 0.15, y)
         macro.via("via3", x0 + DOUT_X, y)
-        macro.vline("m4", x0 + DOUT_X, TRACK_Y0 - 0.60, y)
-        macro.pin(name, "m4", x0 + DOUT_X - 0.15, 0, x0 + DOUT_X + 0.15, TRACK_Y0 - 0.60)
+        macro.via("via4", x0 + DOUT_X, y)
+        macro.vline("m4", x0 + DOUT_X, y - 0.25, y + 0.25)     # Metal4 minimum area
+
+        # Metal5 at its narrowest, far above the array, keeps the 77 um run light
+        macro.vline("m5", x0 + DOUT_X, 0.60, y, width=0.20)
+        macro.pin(name, "m5", x0 + DOUT_X - 0.10, 0, x0 + DOUT_X + 0.10, 0.60)
         macro.pin("DIN%d" % bit, "m2", x0 + DRIVER_DIN - 0.15, 0, x0 + DRIVER_DIN + 0.15, Y_DRIVER + 0.30)
 
 
@@ -267,7 +272,7 @@ def write_lef(macro, path):
         lines += ["    PORT", "      LAYER %s ;" % LEF_LAYER[layer],
                   "        RECT %.3f %.3f %.3f %.3f ;" % (x1, y1, x2, y2), "    END", "  END %s" % name]
     lines.append("  OBS")
-    for layer in ("m1", "m2", "m3", "m4"):
+    for layer in ("m1", "m2", "m3", "m4", "m5"):
         lines += ["    LAYER %s ;" % LEF_LAYER[layer],
                   "      RECT 0 0 %.3f %.3f ;" % (WIDTH, HEIGHT)]
     lines += ["  END", "END baulk_macro", "", "END LIBRARY", ""]

@@ -72,3 +72,16 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         joining.main(["--schematic", str(tmp_path / "none.spice"), "--macro", str(tmp_path / "m"),
                       "--leaves", str(tmp_path / "l.spice"), "--out", str(tmp_path / "out.inc")])
+
+
+def test_large_loss_fails(tmp_path):
+    paths = {}
+    for name, text in {"schematic": SCHEMATIC, "macro": MACRO.replace("C0 n VSS 5f", "C0 n VSS 1f"),
+                       **LEAVES}.items():
+        paths[name] = tmp_path / f"{name}.spice"
+        paths[name].write_text(text)
+    # N: 1 + 1 in the macro against 3.5 in the leaves
+    with pytest.raises(SystemExit):
+        joining.main(["--schematic", str(paths["schematic"]), "--macro", str(paths["macro"]),
+                      "--leaves", str(paths["leaf_one"]), str(paths["leaf_two"]),
+                      "--out", str(tmp_path / "out.inc")])
