@@ -111,38 +111,43 @@ def markdown_table(header, rows):
     return "\n".join(lines)
 
 
+BLOCKS = "extracted blocks"
+LENGTH_CELLS = "extracted timing, replica, decoder; schematic cells and keepers"
 ROWS = [
     # row, what, limit, netlist, pick
-    ("function_corners", "Errors of the whole-macro pattern, 25 MHz", "0", "extracted column", max),
-    ("read_access", "Read access, CLK to DOUT, 1.08 V (ns)", "at most 4.0", "extracted column", max),
+    ("function_corners", "Errors of the whole-macro pattern, 25 MHz", "0", BLOCKS, max),
+    ("read_access", "Read access, CLK to DOUT, 1.08 V (ns)", "at most 4.0", BLOCKS, max),
     ("pattern_low_supply", "Errors of the column pattern, 0.95 V, 10 MHz, 8 mismatch samples",
-     "0", "extracted column", max),
+     "0", BLOCKS, max),
     ("keeper_charge", "Keeper charge, 8 to 64 cells (% of precharge charge)", "at most 5",
-     "schematic, extracted wire per cell", max),
-    ("hold_droop", "Droop of a held 64-cell LBL, 20 ns (% of VDD)", "at most 30",
-     "schematic, extracted wire per cell", max),
-    ("hold_output", "Errors of the held 64-cell read", "0", "schematic, extracted wire per cell", max),
-    ("read_energy", "Energy of a 16-bit read, 1.2 V, 27 C (pJ)", "at most 3", "extracted column", max),
-    ("standby_leakage", "Standby current, clock stopped (uA)", "at most 1.5", "extracted column", max),
-    ("address", "Errors of the address pattern", "0", "extracted column", max),
+     LENGTH_CELLS, max),
+    ("hold_droop", "Droop of a held 64-cell LBL, 20 ns (% of VDD)", "at most 30", LENGTH_CELLS, max),
+    ("hold_output", "Errors of the held 64-cell read", "0", LENGTH_CELLS, max),
+    ("read_energy", "Energy of a 16-bit read, 1.2 V, 27 C (pJ)", "at most 3", BLOCKS, max),
+    ("standby_leakage", "Standby current, clock stopped (uA)", "at most 1.5", BLOCKS, max),
+    ("address", "Errors of the address pattern", "0", BLOCKS, max),
     ("model_agreement", "Model against transistors, column read delay (%)", "at most 10", "model", max),
     ("model_vmin", "Model Vmin of an 8-cell LBL, 10,000 draws (V, 0.70 is the lowest supply simulated)",
      "at most 0.95", "model", max),
-    ("read_low_supply", "Errors of the column pattern at 0.8 V (stretch)", "0", "extracted column", max),
-    ("length_delay_ratio", "64-cell over 8-cell read delay (stretch)", "at most 2",
-     "schematic, extracted wire per cell", max),
+    ("read_low_supply", "Errors of the column pattern at 0.8 V (stretch)", "0", BLOCKS, max),
+    ("length_delay_ratio", "64-cell over 8-cell read delay (stretch)", "at most 2", LENGTH_CELLS, max),
 ]
 
 COLUMN_ROWS = [
-    ("column_function", "Errors of the drawn column, 25 MHz", "0", "extracted column", max),
+    ("column_function", "Errors of the drawn column, 25 MHz", "0", BLOCKS, max),
     ("lbl_coupling", "Dip of a held LBL, both neighbours falling (% of VDD)", "at most 20",
      "extracted tile", max),
 ]
 
+MACRO_ROWS = [
+    ("macro_function", "Errors of the drawn macro, two words through both decoders, 25 MHz", "0",
+     "extracted macro", max),
+]
 
-def electrical(macro, column):
+
+def electrical(macro, column, drawn):
     rows = []
-    for run, listing in ((macro, ROWS), (column, COLUMN_ROWS)):
+    for run, listing in ((macro, ROWS), (column, COLUMN_ROWS), (drawn, MACRO_ROWS)):
         for name, what, limit, netlist, pick in listing:
             if name not in run.values:
                 rows.append([what, limit] + ["not run"] * len(CORNERS) + [netlist])
@@ -261,6 +266,51 @@ def fault_slips():
     return markdown_table(["Fault", "Slip"], rows)
 
 
+def lef_abstract(path):
+    """Size and pins of the macro's LEF: ((width, height), [(pin, layer, rect)])."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make layout first")
+    text = path.read_text()
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if not size:
+        raise DatasheetError(f"{path} gives no SIZE")
+    pins = []
+    for match in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        layer = re.search(r"LAYER\s+(\S+)\s*;", match.group(2))
+        rect = re.search(r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;", match.group(2))
+        if not layer or not rect:
+            raise DatasheetError(f"{path}: pin {match.group(1)} has no layer or rectangle")
+        pins.append((match.group(1), layer.group(1), tuple(float(v) for v in rect.groups())))
+    if not pins:
+        raise DatasheetError(f"{path} lists no pin")
+    return (float(size.group(1)), float(size.group(2))), pins
+
+
+def pin_table(pins):
+    # a bus takes one row, from the centre of its lowest bit to that of its highest
+    groups = {}
+    for name, layer, rect in pins:
+        match = re.fullmatch(r"(.*?)(\d+)", name)
+        key = match.group(1) if match and match.group(1) in ("DIN", "DOUT", "RA", "WA") else name
+        bit = int(match.group(2)) if key != name else None
+        groups.setdefault(key, []).append((bit, layer, rect))
+    rows = []
+    for key, members in groups.items():
+        members.sort(key=lambda member: -1 if member[0] is None else member[0])
+        layers = {layer for _, layer, _ in members}
+        if len(layers) != 1:
+            raise DatasheetError(f"pins of {key} lie on {sorted(layers)}")
+        centres = [((x1 + x2) / 2, (y1 + y2) / 2) for _, _, (x1, y1, x2, y2) in members]
+        x1, y1, x2, y2 = members[0][2]
+        name = key if members[0][0] is None else f"{key}[{members[-1][0]}:{members[0][0]}]"
+        where = f"{centres[0][0]:.2f}, {centres[0][1]:.2f}"
+        if len(centres) > 1:
+            where += f" to {centres[-1][0]:.2f}, {centres[-1][1]:.2f}"
+        rows.append([name, layers.pop(), f"{x2 - x1:.2f} x {y2 - y1:.2f}", where])
+    return markdown_table(["Pin", "Layer", "Shape (um)", "Centre (um)"], rows)
+
+
 #-------------------------------------------------------------------------------
 # Document
 #-------------------------------------------------------------------------------
@@ -285,17 +335,19 @@ CONTROLLER_PINS = markdown_table(["Port", "Direction", "Width", "Function"], [
 ])
 
 BLOCK_DIAGRAM = """```
-            bit 0                            bit 15 (critical)   replica
- +--------+--------------------------------------------------+---------+
- | write  | words 8-15   baulk_bitcell      (LBL1)           | 64-cell |
- | decode |--------------------------------------------------| load,   |
- |        | baulk_lbl_keeper x2, baulk_merge, baulk_gbl_latch| 12-cell |
- | read   |--------------------------------------------------| replica |
- | decode | words 0-7    baulk_bitcell      (LBL0)           | column  |
- +--------+--------------------------------------------------+---------+
- | timing | baulk_write_driver (one each a bit)                        |
- +--------+------------------------------------------------------------+
-      CLK RE WE RA[3:0] WA[3:0]          DIN[15:0] DOUT[15:0]
+ +---------+---------+-------------------------------------------+---------+
+ | write   | read    | words 8-15     baulk_bitcell      (LBL1)  | replica |
+ | decoder | decoder |-------------------------------------------| 64-cell |
+ |         |         | baulk_lbl_keeper x2, baulk_merge,         | LBL,    |
+ |         |         | baulk_gbl_latch                           | 12-cell |
+ |         |         |-------------------------------------------| LBL,    |
+ |         |         | words 0-7      baulk_bitcell      (LBL0)  | RWL     |
+ +---------+---------+-------------------------------------------+---------+
+ |  joining tracks   | baulk_write_driver, one under each column |
+ +-------------------+-------------------------------------------+
+ |  baulk_timing     |   DIN[15:0] (Metal2)   DOUT[15:0] (Metal5)
+ +-------------------+
+   RA WA CLK RE WE (Metal2)          bit 0 ........... bit 15 (critical)
 ```"""
 
 
@@ -317,10 +369,10 @@ def verdicts(*runs):
         if run.report is None:
             raise DatasheetError(f"{run.folder / 'report.json'} is missing")
         lines.append(f"`signoff/{run.report['name']}.toml` ended in SIGNOFF {run.report['verdict']}")
-    return " and ".join(lines)
+    return lines[0] if len(lines) == 1 else ", ".join(lines[:-1]) + " and " + lines[-1]
 
 
-def document(macro, column, run_name):
+def document(macro, column, drawn, run_name, lef):
     sections = []
 
     def section(title, *parts):
@@ -345,7 +397,7 @@ def document(macro, column, run_name):
 
     section("Block diagram",
             "The macro is placed as shown below. The critical bit column (bit 15) is the one "
-            "farthest from the read decoder.", BLOCK_DIAGRAM)
+            "farthest from the read decoder, next to the replica.", BLOCK_DIAGRAM)
 
     section("Pins and timing",
             "The macro's pins and their timing are listed below. Inputs are sampled while CLK is "
@@ -357,16 +409,19 @@ def document(macro, column, run_name):
             "-20 C) and fs (1.32 V, 85 C). Read access is taken at ss at -20 C and 85 C, the "
             "low-supply rows at 0.95 V (0.8 V for the stretch row), energy at tt and standby "
             "current at ff, as the specification sets them. An empty cell is a corner that the "
-            "row does not take. The last column says which netlist the figure comes from. In "
-            "benches that hold a column, every column is the extracted drawn column and the other "
-            "blocks are schematics with junction areas and estimated wire loads.",
-            electrical(macro, column),
-            f"In that run {verdicts(macro, column)}. Rows that are not met yet are listed in "
+            "row does not take. The last column says which netlist the figure comes from. Every "
+            "drawn block (column, decoder, timing, replica, write driver) is simulated as its own "
+            "extraction, joined by the macro's tracks with the capacitance that the extraction of "
+            "the whole macro gives them. The drawn-macro row simulates the flat extraction of the "
+            "whole macro. The lengths bench and the model take the bitcell and keeper as schematics "
+            "with the extracted wire of a cell.",
+            electrical(macro, column, drawn),
+            f"In that run {verdicts(macro, column, drawn)}. Rows that are not met yet are listed in "
             "`signoff/pending`.")
 
     section("Read access by stage",
             "Each stage time below is measured from CLK rising to the named signal crossing half "
-            "VDD in the slowest read of bit 15 (read_access, extracted column, ss, 1.08 V).",
+            "VDD in the slowest read of bit 15 (read_access, extracted blocks, ss, 1.08 V).",
             access_stages(macro),
             "The plot below gives read access against temperature at three supplies. It comes "
             "from `make access-sweep` of 2026-12-24 (read_access at ss, extracted column), not "
@@ -375,8 +430,9 @@ def document(macro, column, run_name):
 
     section("Read energy by block",
             "The energy of a read of 0xFFFF is split by block below (energy, tt, 1.2 V, 27 C, "
-            "extracted column). Each block group has its own supply in that bench, so the rows add "
-            "up to the macro's figure.", energy_blocks(macro))
+            "extracted blocks). Each block group has its own supply in that bench, so the rows add "
+            "up to the macro's figure. The joining tracks are charged by the block that drives "
+            "them.", energy_blocks(macro))
 
     section("Standby current by block",
             "Standby current is taken with the clock stopped low and every bitline precharged, "
@@ -402,9 +458,19 @@ def document(macro, column, run_name):
             "sizing (`make lengths plot`, lengths, ss, schematic with the extracted wire per cell).\n\n"
             "![LBL waveforms at 8 to 64 cells](lengths.png)")
 
+    (width, height), pins = lef
     section("Layout",
-            "The critical column is drawn by `layout/column.py` (klayout.db) and placed in all 16 "
-            "bit positions. It is 5.00 um wide and 87.6 um tall, with the bitcells in mirrored "
+            f"The macro is {width:.2f} um wide and {height:.2f} um tall ({width * height / 1e6:.4f} "
+            "mm2). Each block is drawn by its own klayout.db script in `layout/`, and "
+            "`layout/macro.py` places them and draws the joining tracks. The two decoders stand at "
+            "the left end with their wordline drivers pitch-matched to the cell rows, the timing "
+            "block below them, the replica at the far end of the wordlines and the write drivers "
+            "under their columns. The LEF abstract `build/gds/baulk_macro.lef` gives the pins "
+            "below, with every metal layer up to Metal5 as obstruction over the whole macro. "
+            "The origin is the lower left corner.",
+            pin_table(pins),
+            "![Drawn macro](macro_layout.png)",
+            "The critical column is 5.00 um wide and 87.6 um tall, with the bitcells in mirrored "
             "pairs above and below the periphery row. The tile below holds three columns side by "
             "side, so that DRC and LVS cover the abutment and the coupling bench sees both "
             "neighbours.\n\n![Three-column tile on its side](column_layout.png)")
@@ -433,7 +499,8 @@ def document(macro, column, run_name):
     head = ("# BAULK register file\n\n"
             "<!-- generated by doc/datasheet.py from the last sign-off run, do not edit by hand -->\n\n"
             f"Every figure below comes from {run_name}, that is the `signoff run` of "
-            "`signoff/baulk.toml` and `signoff/column.toml`, unless a section names another run.")
+            "`signoff/baulk.toml`, `signoff/column.toml` and `signoff/macro.toml`, unless a section "
+            "names another run.")
     return head + "\n\n" + "\n\n".join(sections) + "\n"
 
 
@@ -441,13 +508,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet from the last sign-off run.")
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--lef", default=str(ROOT / "build" / "gds" / "baulk_macro.lef"))
     parser.add_argument("--run-name", default="the last sign-off run",
                         help="words that name the sign-off run, printed in the datasheet")
     args = parser.parse_args(argv)
     try:
         macro = Run(Path(args.runs) / "baulk")
         column = Run(Path(args.runs) / "column")
-        text = document(macro, column, args.run_name)
+        drawn = Run(Path(args.runs) / "macro")
+        text = document(macro, column, drawn, args.run_name, lef_abstract(args.lef))
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
     for image in re.findall(r"!\[[^]]*\]\(([^)]+)\)", text):

@@ -159,7 +159,8 @@ def join_signals(macro):
     # address pins at the bottom edge
     for index, name in enumerate(TRACKS[4:]):
         x = PIN_X0 + index * 0.80
-        macro.pin(name, "m2", x - 0.13, 0, x + 0.13, track(name))
+        macro.vline("m2", x, 0, track(name), width=0.26)
+        macro.pin(name, "m2", x - 0.13, 0, x + 0.13, 0.60)
         macro.via("via2", x, track(name))
         ends[name].append(x)
 
@@ -223,7 +224,8 @@ def join_bits(macro):
         # Metal5 at its narrowest, far above the array, keeps the 77 um run light
         macro.vline("m5", x0 + DOUT_X, 0.60, y, width=0.20)
         macro.pin(name, "m5", x0 + DOUT_X - 0.10, 0, x0 + DOUT_X + 0.10, 0.60)
-        macro.pin("DIN%d" % bit, "m2", x0 + DRIVER_DIN - 0.15, 0, x0 + DRIVER_DIN + 0.15, Y_DRIVER + 0.30)
+        macro.vline("m2", x0 + DRIVER_DIN, 0, Y_DRIVER + 0.30)
+        macro.pin("DIN%d" % bit, "m2", x0 + DRIVER_DIN - 0.15, 0, x0 + DRIVER_DIN + 0.15, 0.60)
 
 
 # ------------------------------------------------------------------

@@ -61,3 +61,58 @@ def test_missing_run_fails(tmp_path):
         run.printed("energy", "tt")
     with pytest.raises(datasheet.DatasheetError):
         run.row("read_energy")
+
+
+LEF = """MACRO baulk_macro
+  CLASS BLOCK ;
+  SIZE 140.500 BY 112.230 ;
+  PIN DIN1
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 44.500 0.000 44.800 0.600 ;
+    END
+  END DIN1
+  PIN CLK
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 11.650 0.000 11.910 0.600 ;
+    END
+  END CLK
+  PIN DIN0
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 39.500 0.000 39.800 0.600 ;
+    END
+  END DIN0
+END baulk_macro
+"""
+
+
+def test_lef_size_and_pins(tmp_path):
+    path = tmp_path / "macro.lef"
+    path.write_text(LEF)
+    size, pins = datasheet.lef_abstract(path)
+    assert size == (140.5, 112.23)
+    assert [name for name, _, _ in pins] == ["DIN1", "CLK", "DIN0"]
+    table = datasheet.pin_table(pins)
+    # the bus runs from bit 0 to bit 1 whatever the order in the file
+    assert "| DIN[1:0] | Metal2 | 0.30 x 0.60 | 39.65, 0.30 to 44.65, 0.30 |" in table
+    assert "| CLK | Metal2 | 0.26 x 0.60 | 11.78, 0.30 |" in table
+
+
+def test_garbled_lef_fails(tmp_path):
+    path = tmp_path / "macro.lef"
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.lef_abstract(path)
+    path.write_text(LEF.replace("SIZE 140.500 BY 112.230 ;", ""))
+    with pytest.raises(datasheet.DatasheetError, match="SIZE"):
+        datasheet.lef_abstract(path)
+    path.write_text(LEF.replace("        RECT 11.650 0.000 11.910 0.600 ;\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="CLK"):
+        datasheet.lef_abstract(path)
+    path.write_text(LEF.replace("LAYER Metal2 ;\n        RECT 39.5", "LAYER Metal4 ;\n        RECT 39.5"))
+    with pytest.raises(datasheet.DatasheetError, match="DIN"):
+        datasheet.pin_table(datasheet.lef_abstract(path)[1])
