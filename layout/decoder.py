@@ -12,11 +12,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Floorplan (um)
 # ------------------------------------------------------------------
 
-WIDTH, HEIGHT = 17.30, 87.63
+WIDTH, HEIGHT = 24.00, 87.63
 ROW       = 2.48            # bitcell height, one wordline driver per row
 MARGIN    = 0.75
 PERIPHERY = (21.34, 66.29)  # address inverters, header and predecoders
-STUB_X    = 16.75           # wordline stubs on Metal2
+STUB_X    = 23.45           # wordline stubs on Metal2
 STRAPS    = {"VSS": (0.13, 87.50), "VDD": (0.58, 87.05)}
 
 # row k: lower band edge, then the array's read and write wordline heights
@@ -31,45 +31,51 @@ ROWS = {
     7:  (18.11, 19.340, 18.755),   15: (84.40, 85.630, 85.045),
 }
 
-# Metal2 tracks
+# Metal2 tracks, spread to cut coupling between the predecoder lines. Every track ends at
+# its last via, so each PH pair shares a column, one half below its predecoder and one above.
 TRACKS = {
-    "PL0": 0.70, "PL1": 1.20, "PL2": 1.70, "PL3": 2.20,
-    "PH0": 2.70, "PH1": 3.20, "PH2": 3.70, "PH3": 4.20,
-    "EN": 8.80, "A0": 9.80, "A1": 10.30, "A2": 10.80, "A3": 11.80,
-    "AB0": 9.30, "AB1": 11.30, "AB2": 12.30, "AB3": 12.80, "ENB": 13.30,
-    "VDDW": 14.70,
+    "PL0": 0.90, "PL1": 2.65, "PL2": 4.40, "PL3": 6.15,
+    "PH0": 7.90, "PH2": 7.90, "PH1": 9.65, "PH3": 9.65,
+    "EN": 13.70, "AB0": 14.40, "A0": 15.16, "A1": 15.91, "A2": 16.67,
+    "AB1": 17.42, "A3": 18.18, "AB2": 18.94, "AB3": 19.69, "ENB": 20.45,
+    "VDDW": 21.40,
 }
 INPUTS = ("A0", "A1", "A2", "A3", "EN")
 
+# The address inputs cross the rows between the row supplies and step over to their
+# periphery track just above row 7, each step higher than the one on its left.
+INPUT_ROWS = {"A0": (15.75, 21.20), "A1": (17.79, 21.70), "A2": (18.81, 22.20),
+              "A3": (20.64, 22.70)}
+
 # Supply tracks over the device columns. The row-only ones stop short of the periphery,
 # where the complement tracks take their x.
-VDD_RIGHT = 15.70           # VDD over the driver PMOS, for their well and the header
-SUPPLY = [("VSS", 5.30, "full"), ("VDD", 7.20, "full"), ("VDD", VDD_RIGHT, "full"),
-          ("VDD", 9.30, "rows"), ("VSS", 11.30, "rows"), ("VSS", 13.15, "rows")]
+VDD_RIGHT = 22.40           # VDD over the driver PMOS, for their well and the header
+SUPPLY = [("VSS", 10.75, "full"), ("VDD", 12.65, "full"), ("VDD", VDD_RIGHT, "full"),
+          ("VDD", 14.75, "rows"), ("VSS", 16.75, "rows"), ("VSS", 19.85, "rows")]
 TRACK_WIDTH, SUPPLY_WIDTH = 0.26, 0.30
 
 # device columns of a row: kind, total w, l, ng, centre x, Activ bottom above the row edge
 COLUMNS = {
-    "N1": ("nmos", 0.8, 0.13, 2, 5.30, 0.58),           # XNS XNT
-    "P1": ("pmos", 4.0, 0.18, 2, 7.20, 0.53),           # XPT XPS
-    "P2": ("pmos", 1.0, 0.13, 1, 9.30, 1.09),           # XPD
-    "N2": ("nmos", 2.0, 0.13, 2, 11.30, 0.58),          # XNE XND
-    "N3": ("nmos", 1.4, 0.13, 2, 13.15, 0.58),          # XNW
-    "P3": ("pmos", 4.0, 0.13, 2, 15.20, 0.58),          # XPW
+    "N1": ("nmos", 0.8, 0.13, 2, 10.75, 0.58),          # XNS XNT
+    "P1": ("pmos", 4.0, 0.18, 2, 12.65, 0.53),          # XPT XPS
+    "P2": ("pmos", 1.0, 0.13, 1, 14.75, 1.09),          # XPD
+    "N2": ("nmos", 2.0, 0.13, 2, 16.75, 0.58),          # XNE XND
+    "N3": ("nmos", 1.4, 0.13, 2, 19.85, 0.58),          # XNW
+    "P3": ("pmos", 4.0, 0.13, 2, 21.90, 0.58),          # XPW
 }
 # Gate pads left of the N column. The S and D pads keep 0.19 from the gate poly (Gat.b).
-PAD_X     = 4.70
-S_PAD     = (10.30, 0.58)
-D_PAD     = (12.30, 1.90)
-S_JOG_X   = 5.85
-ROW_TAPS  = [(5.30, True), (7.20, False), (9.30, False), (11.30, True), (13.15, True),
+PAD_X     = 10.15
+S_PAD     = (15.75, 0.58)
+D_PAD     = (19.00, 1.90)
+S_JOG_X   = 11.30
+ROW_TAPS  = [(10.75, True), (12.65, False), (14.75, False), (16.75, True), (19.85, True),
              (VDD_RIGHT, False)]
 
 # periphery: N column, P column, predecoder gate pads, header
-XN, XP, NAND_XN = 5.30, 7.20, 4.85
-INPUT_PAD_X = 8.05
-OUT_JOG_X   = 6.10
-HEADER      = (15.20, 44.00, 13.85)    # centre x, Activ bottom, gate pad x
+XN, XP, NAND_XN = 10.75, 12.65, 10.30
+INPUT_PAD_X = 13.50
+OUT_JOG_X   = 11.55
+HEADER      = (21.90, 44.00, 20.55)    # centre x, Activ bottom, gate pad x
 
 # inverters: input, output, N width, P width, P length, gate height
 INVERTERS   = [("A0", "AB0", 0.15, 0.30, 0.25, 22.60), ("A1", "AB1", 0.15, 0.30, 0.25, 24.30),
@@ -88,7 +94,7 @@ LAYERS = {
     "boundary": (189, 0),
 }
 TEXT = {"m2": (10, 25), "m3": (30, 25)}
-NWELLS = [(5.89, 10.11), (13.89, 16.51)]
+NWELLS = [(11.34, 15.56), (20.59, 23.21)]
 
 
 def um(value):
@@ -316,16 +322,20 @@ def draw_decoder(layout):
     draw.box("boundary", 0, 0, WIDTH, HEIGHT)
 
     # signal tracks
+    half = TRACK_WIDTH / 2
     for net, x in TRACKS.items():
         heights = draw.vias.get(net, [])
-        if net.startswith(("PL", "PH")) or net == "VDDW":
+        if net == "VDDW":
             y1, y2 = MARGIN, HEIGHT - MARGIN
         else:
             y1, y2 = min(heights) - 0.145, max(heights) + 0.145
         if net in INPUTS:
-            y1 = 0
-            draw.text("m2", net, x, 0.30)
-        draw.box("m2", x - TRACK_WIDTH / 2, y1, x + TRACK_WIDTH / 2, y2)
+            pin_x, step = INPUT_ROWS.get(net, (x, half))
+            draw.box("m2", pin_x - half, 0, pin_x + half, step + half)
+            draw.box("m2", min(x, pin_x) - half, step - half, max(x, pin_x) + half, step + half)
+            draw.text("m2", net, pin_x, 0.30)
+            y1 = step - half
+        draw.box("m2", x - half, y1, x + half, y2)
 
     # supply tracks and straps
     for net, x, extent in SUPPLY:
