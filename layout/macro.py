@@ -22,14 +22,14 @@ LEF_LAYER = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5
 
 PITCH        = 5.00
 ARRAY_HEIGHT = 87.63
-DECODER      = 17.30
+DECODER      = 24.00
 DRIVER       = 7.10
 TIMING       = (21.05, 7.10)          # width, height
 REPLICA      = 20.30                  # width
 
 # pins of the blocks in their own coordinates
-DECODER_PIN  = {"EN": 8.80, "A0": 9.80, "A1": 10.30, "A2": 10.80, "A3": 11.80}
-DECODER_STUB = 16.75
+DECODER_PIN  = {"EN": 13.70, "A0": 15.75, "A1": 17.79, "A2": 18.81, "A3": 20.64}
+DECODER_STUB = 23.45
 TIMING_PIN   = {"WLOFF": 3.91, "PCHB": 5.95, "RCLK": 12.07, "WCLK": 17.68}  # Metal2 at the top edge
 TIMING_INPUT = {"CLK": 2.38, "RE": 3.40, "WE": 16.15}                      # Metal2 at the bottom edge
 TIMING_RAIL  = {"VSS": 1.93, "VDD": 4.41}                                  # Metal3 strap centres
