@@ -40,15 +40,19 @@ LOOSE = set()          # nets of NMOS pieces that found no PMOS terminal to stra
 # ------------------------------------------------------------------
 
 TOTAL   = 87.63
-WIDTH   = 20.30
+WIDTH   = 22.30
 EDGE    = 0.75                 # outer cell edge sits this far inside, as in the column
 STRIP_A = 2.00                 # LBL64 run with the active stack at the top
 STRIP_B = 4.90                 # LBL64 return run, detector end at the top
-LOGIC2  = 5.60                 # KEN and WLOFF drivers, both detectors
-LOADS_X = 11.30                # RWLR track, XG loads to its right
-LOGIC1  = 12.20                # wordline driver, GBL8 end and LAT driver, merge
-STRIP_C = 18.50                # LBL8
+LOGIC2  = 7.60                 # KEN and WLOFF drivers, both detectors
+LOADS_X = 13.30                # RWLR track, XG loads to its right
+LOGIC1  = 14.20                # wordline driver, GBL8 end and LAT driver, merge
+STRIP_C = 20.50                # LBL8
 RUNS    = {"LBL64": 32, "LBL8": 12}
+
+# long tracks below the enable strip, spaced apart: (net, x, jog height)
+DESCENTS = {"RCLK": (6.50, 67.00), "PCHB": (8.40, 66.50), "KEN": (9.90, 66.00),
+            "WLOFF": (11.40, 65.50)}
 
 # Metal3 lines (y) and the supply straps of the column
 KEN_LOW, KEN_HIGH, PCHB_Y, LAT_Y = 22.80, 64.83, 40.14, 44.58
@@ -57,9 +61,9 @@ RWLR_Y = TOTAL - EDGE - 1.25   # over the access pads of the top row
 STRAPS = [("VSS", 0.13), ("VDD", 0.58), ("VDD", TOTAL - 0.58), ("VSS", TOTAL - 0.13)]
 
 # logic zones: the LAT NAND and GBL8 end below PCHB, the LAT driver above it, the
-# merge placed for the length of a column's GBL, the enable strip hung from the top
+# merge right above that to keep GBL8 as short as a column's, the enable strip hung
+# from the top
 WORDLINE_START, LATCH_TOP, DRIVER_START, ENABLE_TOP = 1.00, 39.60, 41.20, 83.50
-GBL8_LENGTH = 39.00
 
 # ------------------------------------------------------------------
 # Read stack of the bitcell (column.BITCELL), x from the Activ centre
@@ -111,15 +115,15 @@ def row_y(base, index, y):
     return base + (index + 1) * HEIGHT - y
 
 
-def draw_run(top, x0, base, rows, active):
+def draw_run(top, x0, base, rows, active, low=0):
     for index in range(rows):
         kind = active if index == rows - 1 else "load"
         for layer, x1, y1, x2, y2 in STACKS[kind]:
             top.box(layer, x0 + x1, row_y(base, index, y1), x0 + x2, row_y(base, index, y2))
 
     # VSS track, LBL track and the tie of the data gate
-    top.box("m2", x0 - 1.30, 0, x0 - 1.00, TOTAL)
-    for y in (0.13, TOTAL - 0.13):
+    top.box("m2", x0 - 1.30, low, x0 - 1.00, TOTAL)
+    for y in (0.13, TOTAL - 0.13)[0 if low == 0 else 1:]:
         top.centred("via2", x0 - 1.15, y, 0.19, 0.19)
     if active in VIA_Y:
         pad = row_y(base, rows - 1, VIA_Y[active])
@@ -233,12 +237,12 @@ def lat_driver_slices():
 
 def merge_slices():
     return tap() + [
+        dict(p=(0.50, 0.13, "VDD", "LBL8"), gate=("PCHB", 4.05)),
+        dict(n=(0.80, 0.13, "GBL8", "NG"), gate=("G8", 2.50)),
+        dict(n=(0.80, 0.13, "NG", "VSS"), gate=("G8", 2.50), join="n"),
         dict(n=(0.30, 0.13, "VSS", "NM0"), p=(0.60, 0.13, "VDD", "G8"), gate=("VDD", 2.50)),
         dict(n=(0.30, 0.13, "NM0", "G8"), p=(0.60, 0.13, "VDD", "G8"), gate=("LBL8", 2.50),
              join="n", strip=True),
-        dict(n=(0.80, 0.13, "VSS", "NG"), gate=("G8", 2.50)),
-        dict(n=(0.80, 0.13, "NG", "GBL8"), gate=("G8", 2.50), join="n"),
-        dict(p=(0.50, 0.13, "VDD", "LBL8"), gate=("PCHB", 4.05)),
     ] + tap()
 
 
@@ -321,10 +325,12 @@ class Strip:
     def finish(self):
         tie_gates(self.row, self.nets)
         self.row.box("nwell", 2.40, self.spans[0][0] - 0.30, 4.70, self.spans[-1][1] + 0.30)
+        low = 0 if self.spans[0][0] < TOTAL / 2 else self.spans[0][0] - 0.30
+        high = TOTAL if self.spans[-1][1] > TOTAL / 2 else self.spans[-1][1] + 0.30
         for x, net in ((XN, "VSS"), (XP, "VDD")):
-            self.row.box("m2", x - 0.15, 0, x + 0.15, TOTAL)
+            self.row.box("m2", x - 0.15, low, x + 0.15, high)
             for name, y in STRAPS:
-                if name == net:
+                if name == net and low <= y <= high:
                     self.row.centred("via2", x, y, 0.19, 0.19)
 
 
@@ -336,15 +342,12 @@ def draw_replica(layout):
     cell = layout.create_cell("baulk_replica")
     top = Row(layout, cell)
 
-    # read stacks: LBL64 in two runs joined at the bottom, LBL8 at the top
+    # read stacks: LBL64 in two runs joined at the bottom
     base64 = TOTAL - EDGE - RUNS["LBL64"] * HEIGHT
-    base8 = TOTAL - EDGE - RUNS["LBL8"] * HEIGHT
     drain_a = draw_run(top, STRIP_A, base64, RUNS["LBL64"], "triple")
     draw_run(top, STRIP_B, base64, RUNS["LBL64"], "load")
-    drain_c = draw_run(top, STRIP_C, base8, RUNS["LBL8"], "pair")
     top.m2v(STRIP_A + 0.50, JOIN_Y, drain_a)
     top.m2v(STRIP_B + 0.50, JOIN_Y, LBL64_Y)
-    top.box("m2", STRIP_C + 0.35, base8, STRIP_C + 0.65, TOTAL - EDGE)
 
     # logic strips
     strip1, strip2 = Strip(layout, "baulk_replica_logic"), Strip(layout, "baulk_replica_enable")
@@ -354,10 +357,7 @@ def draw_replica(layout):
     latch = strip1.zone(specs, LATCH_TOP - measure(layout, specs)[0])
     lat = strip1.zone(lat_driver_slices(), DRIVER_START)
     specs = merge_slices()
-    _, trial = measure(layout, specs)
-    offset = [y for x, y in trial.points["GBL8"] if x == XN][0]
-    keeper = pads(nets1, "GBL8", 3.025)[0]
-    merge = strip1.zone(specs, max(keeper + GBL8_LENGTH - offset, lat[1] + 1.20))
+    merge = strip1.zone(specs, lat[1] + 1.20)
     specs = ken_slices()
     strip2.zone(specs, ENABLE_TOP - measure(layout, specs)[0])
     assert wordline[1] + 1.0 < latch[0]
@@ -375,7 +375,7 @@ def draw_replica(layout):
     row1.stack(2.50, rclk_low, "m3")
 
     # LAT NAND, GBL8 end and LAT driver
-    gbl8 = route(row1, nets1, "GBL8", 3.025)
+    gbl8 = route(row1, nets1, "GBL8", 4.55)
     route(row1, nets1, "GN8", 0.45, *latch, sides="ng")
     rclk_mid = route(row1, nets1, "RCLK", 0.95, *latch, sides="g")[0][1]
     row1.centred("via2", 0.95, rclk_mid, 0.19, 0.19)
@@ -390,27 +390,42 @@ def draw_replica(layout):
     assert pchb < PCHB_Y - 0.5 < min(y for _, y in nets1.points["LAT"]) - 1.0
 
     # merge, GBL8 pull-down and LBL8 precharge
-    route(row1, nets1, "G8", 4.55, *merge, sides="pg")
+    route(row1, nets1, "G8", 3.025, *merge, sides="pg")
     link8 = pads(nets1, "LBL8", 2.50)[0]
     route(row1, nets1, "LBL8", 2.50, *merge, sides="pg")
     pchb8 = pads(nets1, "PCHB", 4.05, *merge)[0]
+
+    # LBL8 run hung from the merge, its active row tied up to the wordline
+    base8 = link8 - 0.30
+    drain_c = draw_run(top, STRIP_C, base8, RUNS["LBL8"], "pair", low=base8 - 0.30)
+    top.box("m2", STRIP_C + 0.35, base8, STRIP_C + 0.65, base8 + RUNS["LBL8"] * HEIGHT)
+    top.m2v(STRIP_C - 0.65, row_y(base8, RUNS["LBL8"] - 1, 1.25), RWLR_Y)
     row1.stack(4.05, pchb8, "m3")
 
     # KEN NAND and driver, detectors, WLOFF driver
     route(row2, nets2, "K0", 2.50)
-    route(row2, nets2, "KEN", 4.55, sides="p", extend=[KEN_LOW, KEN_HIGH])
+    route(row2, nets2, "KEN", 4.55, sides="p", extend=[DESCENTS["KEN"][1]])
     if "KEN" in LOOSE:
         route(row2, nets2, "KEN", 1.975, sides="n", extend=[KEN_HIGH])
         row2.centred("via2", 1.975, KEN_HIGH, 0.19, 0.19)
     route(row2, nets2, "KH", 3.025, sides="p", split_only=True)
     route(row2, nets2, "NK", 1.975, sides="n", split_only=True)
-    route(row2, nets2, "RCLK", 0.45, sides="g", extend=[0, rclk_low, rclk_mid])
+    route(row2, nets2, "RCLK", 0.45, sides="g", extend=[DESCENTS["RCLK"][1]])
     route(row2, nets2, "DET", 0.95, sides="ng")
     route(row2, nets2, "LBL64", 3.025, sides="pg", extend=[LBL64_Y])
-    route(row2, nets2, "PCHB", 4.05, sides="g", extend=[PCHB_Y, pchb8])
+    route(row2, nets2, "PCHB", 4.05, sides="g", extend=[DESCENTS["PCHB"][1]])
     route(row2, nets2, "RWLR", 0.45, sides="g", extend=[RWLR_Y])
     route(row2, nets2, "WDET", 2.50, sides="ng")
-    route(row2, nets2, "WLOFF", 5.05, sides="p", extend=[0])
+    route(row2, nets2, "WLOFF", 5.05, sides="p", extend=[DESCENTS["WLOFF"][1]])
+
+    # long tracks: jog left under the enable strip, the rightmost lowest
+    column = {"RCLK": 0.45, "PCHB": 4.05, "KEN": 4.55, "WLOFF": 5.05}
+    bottom = {"RCLK": 0, "PCHB": PCHB_Y, "KEN": KEN_LOW, "WLOFF": 0}
+    down = {}
+    for net, (x, jog) in DESCENTS.items():
+        top.box("m2", x - 0.13, jog - 0.13, LOGIC2 + column[net] + 0.13, jog + 0.13)
+        top.box("m2", x - 0.13, max(0, bottom[net] - 0.145), x + 0.13, jog + 0.13)
+        down[net] = x
 
     # replica wordline: driver, 16 XG loads, far end
     low = min(y for _, y in drives)
@@ -435,25 +450,24 @@ def draw_replica(layout):
     # Metal3 lines: (net, y, x from, via2 x list)
     x1, x2 = LOGIC1, LOGIC2
     lines = [
-        ("KEN", KEN_LOW, 0, [x2 + 4.55]),
-        ("KEN", KEN_HIGH, 0, [x2 + 4.55]),
-        ("PCHB", PCHB_Y, 0, [x1 + 4.05, x2 + 4.05]),
+        ("KEN", KEN_LOW, 0, [down["KEN"]]),
+        ("KEN", KEN_HIGH, 0, [down["KEN"]]),
+        ("PCHB", PCHB_Y, 0, [x1 + 4.05, down["PCHB"]]),
         ("LAT", LAT_Y, 0, [x1 + 4.05]),
         ("LBL64", JOIN_Y, STRIP_A + 0.50, [STRIP_A + 0.50, STRIP_B + 0.50]),
         ("LBL64", LBL64_Y, STRIP_B + 0.50, [STRIP_B + 0.50, x2 + 3.025]),
         ("RWLR", RWLR_Y, STRIP_A - 0.65, [STRIP_A - 0.65, STRIP_C - 0.65, LOADS_X, x2 + 0.45]),
-        ("RCLK", rclk_low, x1 + 2.50, [x2 + 0.45]),
-        ("RCLK", rclk_mid, x1 + 0.95, [x2 + 0.45]),
+        ("RCLK", rclk_low, x1 + 2.50, [down["RCLK"]]),
+        ("RCLK", rclk_mid, x1 + 0.95, [down["RCLK"]]),
         ("LBL8", link8, STRIP_C + 0.50, [STRIP_C + 0.50, x1 + 2.50]),
-        ("PCHB", pchb8, x1 + 4.05, [x2 + 4.05]),
+        ("PCHB", pchb8, x1 + 4.05, [down["PCHB"]]),
     ]
     for net, y, start, vias in lines:
         left = min([start] + vias) - (0 if start == 0 else 0.15)
         top.box("m3", left, y - 0.15, max([start] + vias) + 0.15, y + 0.15)
         for x in vias:
             top.centred("via2", x, y, 0.19, 0.19)
-    for x in (STRIP_A - 0.65, STRIP_C - 0.65):
-        top.centred("m2", x, RWLR_Y, 0.26, 0.56)
+    top.centred("m2", STRIP_A - 0.65, RWLR_Y, 0.26, 0.56)
 
     # supply straps
     for net, y in STRAPS:
@@ -462,14 +476,14 @@ def draw_replica(layout):
     # ports
     labels = [("m3", "KEN", 0.20, KEN_LOW), ("m3", "KEN", 0.20, KEN_HIGH),
               ("m3", "PCHB", 0.20, PCHB_Y), ("m3", "LAT", 0.20, LAT_Y),
-              ("m2", "RCLK", x2 + 0.45, 0.30), ("m2", "WLOFF", x2 + 5.05, 0.30),
+              ("m2", "RCLK", down["RCLK"], 0.30), ("m2", "WLOFF", down["WLOFF"], 0.30),
               ] + [("m3", net, WIDTH / 2, y) for net, y in STRAPS]
     for layer, text, x, y in labels:
         cell.shapes(layout.layer(*TEXT[layer])).insert(
             pya.Text(text, pya.Trans(pya.Point(round(x * 1000), round(y * 1000)))))
 
     print("GBL8 %.2f um, LBL8 %.2f um, LBL64 runs %.2f and %.2f um" % (
-        max(y for _, y in gbl8) - min(y for _, y in gbl8), TOTAL - EDGE - base8,
+        max(y for _, y in gbl8) - min(y for _, y in gbl8), RUNS["LBL8"] * HEIGHT,
         drain_a - JOIN_Y, LBL64_Y - JOIN_Y))
     return cell
 
