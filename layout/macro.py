@@ -25,7 +25,7 @@ ARRAY_HEIGHT = 87.63
 DECODER      = 24.00
 DRIVER       = 7.10
 TIMING       = (21.05, 7.10)          # width, height
-REPLICA      = 20.30                  # width
+REPLICA      = 22.30                  # width
 
 # pins of the blocks in their own coordinates
 DECODER_PIN  = {"EN": 13.70, "A0": 15.75, "A1": 17.79, "A2": 18.81, "A3": 20.64}
@@ -33,7 +33,7 @@ DECODER_STUB = 23.45
 TIMING_PIN   = {"WLOFF": 3.91, "PCHB": 5.95, "RCLK": 12.07, "WCLK": 17.68}  # Metal2 at the top edge
 TIMING_INPUT = {"CLK": 2.38, "RE": 3.40, "WE": 16.15}                      # Metal2 at the bottom edge
 TIMING_RAIL  = {"VSS": 1.93, "VDD": 4.41}                                  # Metal3 strap centres
-REPLICA_PIN  = {"RCLK": 6.05, "WLOFF": 10.65}                               # Metal2 at the bottom edge
+REPLICA_PIN  = {"RCLK": 6.50, "WLOFF": 11.40}                               # Metal2 at the bottom edge
 DRIVER_RAIL  = {"VSS": 1.00, "VDD": 6.40}
 DRIVER_WCLK  = 4.12
 DRIVER_DIN   = 0.45
