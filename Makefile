@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: typ corners crossings lengths plot write-margin devices stim layout picture extract access-sweep model bist bist-flow selftest datasheet unit test clean
+.PHONY: typ corners crossings lengths plot write-margin devices stim layout picture extract wire lat-margin access-sweep model bist bist-flow selftest datasheet unit test clean
 
 # whole macro, checkerboard and inverse, typical corner
 typ: layout
@@ -38,6 +38,11 @@ lengths:
 plot:
 	$(PYTHON) doc/plot_lengths.py --data build/lengths/spec/lengths/ss/lengths.dat \
 	  --title "lengths bench, corner ss (1.08 V, -20 C), schematic, extracted wire per cell" --out doc/lengths.png
+
+# replica LAT margin over the GBL fall of bit 15 at sf, 8 mismatch samples
+lat-margin:
+	$(SIGNOFF) sim $(CONFIG) read_access -j $(JOBS) --corner sf --samples 8 --out build/lat_margin
+	$(PYTHON) benches/latmargin.py build/lat_margin/spec/read_access
 
 # read access at ss against temperature and supply, and doc/access.png
 access-sweep:
@@ -78,6 +83,16 @@ extract: layout
 	$(SIGNOFF) extract signoff/column.toml baulk_column baulk_column_tile
 	$(SIGNOFF) sim signoff/column.toml column_read lbl_coupling -j $(JOBS) --out build/extract/column
 	$(SIGNOFF) sim $(CONFIG) read_access column_pattern -j $(JOBS) --out build/extract/macro
+
+# joining-track capacitance of the drawn macro (benches/macro_wire.inc) and the
+# stimulus files that carry it
+LEAVES := column decoder timing replica write_driver
+wire: layout
+	$(SIGNOFF) extract signoff/macro.toml baulk_macro baulk_decoder baulk_timing baulk_replica baulk_write_driver
+	$(SIGNOFF) extract $(CONFIG) baulk_column
+	$(PYTHON) benches/joining.py --schematic cells/baulk_macro.spice --macro build/extracted/baulk_macro.spice \
+	  --leaves $(foreach leaf,$(LEAVES),build/extracted/baulk_$(leaf).spice) --out benches/macro_wire.inc
+	$(PYTHON) benches/patterns.py
 
 # model agreement, Vmin against length with mismatch, leakage floor, and the longer Vmin study
 model:
