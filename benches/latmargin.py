@@ -3,7 +3,7 @@
 # latmargin.py  replica LAT margin over the GBL spread of mismatch runs
 # ------------------------------------------------------------------------------
 """Reads stage_gbl_ns and stage_lat_ns from the post.log of every run of a
-read_access mismatch sweep. The margin is the earliest LAT less the latest GBL
+read_access mismatch sweep (the folders named *sample*). The margin is the earliest LAT less the latest GBL
 fall, and it must be at least RATIO times the spread of the GBL fall."""
 import argparse
 import re
@@ -38,7 +38,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="the bench's folder of runs, one a sample")
     args = parser.parse_args(argv)
-    logs = sorted(args.folder.glob("*/post.log"))
+    logs = sorted(args.folder.glob("*sample*/post.log"))
     pairs = [stages(log) for log in logs]
     value, spread = margin(pairs)
     print(f"runs = {len(pairs)}")

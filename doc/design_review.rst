@@ -10,7 +10,8 @@ BAULK design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand and
 reported each fault with its failing case. A second review of the plan added
-two cases (A1 and A2), and a review of the first landing added R9 to R13.
+two cases (A1 and A2), a review of the first landing added R9 to R13, and a
+review of the plan to draw the whole macro added R14 to R18.
 Each row of the table below gives the failing case, its severity, the fix
 now in the design (or the reason for none) and the test or run that covers
 it. A test marked pending is not built yet and is listed in
@@ -152,9 +153,69 @@ it. A test marked pending is not built yet and is listed in
        word 0, word k+8 aliased onto word k), counts a failure where the
        self-test passes any of them, and checks from the request trace that
        every bit of every word is written and read at both values.
-     - Planted fault decoder_ignores_a3 fails the address row, and planted
-       fault bist_short_count fails row bist_bench (faults of the sign-off
-       run).
+     - The address row at tt (0 errors on the extracted blocks). Since the
+       decoder is drawn, its planted fault is a slip in its layout script
+       (predecoder_wrong_track, R17), which LVS catches. Planted fault
+       bist_short_count fails row bist_bench (faults of the sign-off run).
+   * - R14
+     - With the timing block at the left end and the replica at the
+       right, the replica wordline sensed as WLOFF and RCLK to the replica
+       each run 80 um and gain 16 to 29 fF, which takes read access at ss
+       to about 4.0 to 4.2 ns.
+     - high
+     - The wordline-off detector sits in the replica at the far end of its
+       wordline, and only its buffered WLOFF returns. PCHB comes from one
+       AOI gate and the PCHB, RCLK and LAT pull-ups are single PMOS. The
+       RCLK run carries 19.9 fF of extracted track.
+     - ``read_access`` at ss, -20 C and 85 C, on the extracted blocks with
+       the joining tracks of the macro extraction: 3.15 ns and 3.08 ns,
+       with the stage table in the design notes, section 11.2.
+   * - R15
+     - Once the replica is drawn and loses its four estimated capacitors,
+       benches that simulate its schematic see a KEN bitline of about
+       21 fF in place of 38 fF, and t_en at sf falls below
+       1.3 (t_dec + t_drop).
+     - high
+     - Every drawn leaf block is listed with its layout in both
+       configurations that simulate it, so every bench, the lengths and
+       model benches included, simulates the extracted replica. Its
+       64-cell bitline is drawn 160 um long from the bitcell's read stack.
+     - ``lengths`` at every corner prints t_en and its ratio to
+       t_dec + t_drop on the extracted replica (1.49 at ss in the design
+       run of section 11.2).
+   * - R16
+     - The energy bench's supply-split copy of the macro and the
+       hierarchical ``.ic`` names of the macro benches would miss the
+       extraction of the drawn blocks.
+     - high
+     - The split copy and the benches' wired copy are generated from the
+       macro's netlist and instantiate the listed leaves, so they simulate
+       their extractions. Start states name the flat nodes of the
+       extracted column (xcell3_q), and the flat macro's bench names them
+       xcol3_xcell3_q.
+     - ``energy``, ``standby``, ``macro_pattern``, ``address`` and
+       ``read_access`` in the sign-off run, and ``macro_read`` on the flat
+       extraction of the whole macro.
+   * - R17
+     - A patch on a drawn block's schematic no longer changes what the
+       benches simulate, so the schematic decoder fault would only fail
+       LVS for the wrong reason.
+     - medium
+     - The decoder fault is a slip in ``layout/decoder.py`` (the PH2
+       predecoder takes AB3 in place of A3) with ``build = "make layout"``.
+       The layout fault stays on the column.
+     - Planted fault predecoder_wrong_track fails LVS of the decoder
+       (faults of the sign-off run).
+   * - R18
+     - The drawn macro adds DRC, LVS and extraction of four blocks and
+       the macro and macro_function at five corners, which takes CI past
+       200 CPU minutes and past 120 minutes on two cores.
+     - medium
+     - macro_function runs five cycles, the layout fault stays on the
+       column, and the CI time is measured on a clean clone pinned to two
+       cores.
+     - The CPU table of the clean-clone CI in the design notes, section
+       5.1. The budget is not met and is listed in ``signoff/pending``.
    * - A1
      - A decoder that ignores an address bit passes a pattern that writes
        word k and reads word k-1, because words k and k+8 hold equal data.
@@ -163,8 +224,8 @@ it. A test marked pending is not built yet and is listed in
        to word k while reading word k+1 for its old data, then reads every
        word back. The column pattern writes and reads each cell at both
        values in 33 cycles.
-     - ``macro_pattern`` uses that order. Planted fault
-       decoder_ignores_a3 fails the address row (R13).
+     - ``macro_pattern`` uses that order, and the address row covers
+       aliasing with its own data (R13).
    * - A2
      - A floating LBL held high until KEN rises can be pulled down by a
        falling write bitline or a neighbouring LBL, and no bench measures

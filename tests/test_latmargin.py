@@ -34,6 +34,14 @@ def test_passes_and_fails(tmp_path, capsys):
         latmargin.main([str(runs(tmp_path / "bad", [(2.0, 2.3), (2.1, 2.2)]))])
 
 
+def test_nominal_runs_are_left_out(tmp_path, capsys):
+    runs(tmp_path, [(2.0, 2.6), (2.1, 2.5)])
+    (tmp_path / "sf_temp_85").mkdir()
+    (tmp_path / "sf_temp_85" / "post.log").write_text("stage_gbl_ns = 1.0\nstage_lat_ns = 3.0\n")
+    latmargin.main([str(tmp_path)])
+    assert "runs = 2" in capsys.readouterr().out
+
+
 def test_missing_or_garbled_fails(tmp_path):
     with pytest.raises(ValueError):
         latmargin.main([str(tmp_path)])
