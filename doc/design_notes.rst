@@ -4,9 +4,11 @@
 BAULK design notes
 ==================
 
-Every figure in these notes comes from a schematic simulation with the kit's
-models, junction areas on every device and estimated wire capacitance. Each
-one names its bench and corner. Bench names refer to ``signoff sim
+Every figure in these notes comes from a simulation with the kit's models and
+junction areas on every device, and names its bench, its corner and its
+netlist. Sections 1 to 7 were written on schematic blocks with estimated
+wire, section 8 adds the drawn column, and section 11 has every block drawn
+and extracted. Bench names refer to ``signoff sim
 signoff/baulk.toml BENCH`` or, for block benches, ``signoff sim
 benches/design.toml BENCH``. Corners are those of ``signoff/baulk.limits.toml``
 (tt 1.2 V 27 C, ss 1.08 V -20 C, ff 1.32 V 85 C, sf 1.08 V -20 C, fs 1.32 V
@@ -704,6 +706,49 @@ extracted column), the columns' share from 1.76 pJ to 1.15 pJ. The window
 again starts a quarter period before the rise and holds the whole precharge,
 and the bench gives 2.72 pJ (energy, tt, run of commit 3f5d030 outside CI).
 
+6.12 Standby latch state set by a race
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The standby bench starts from ``.ic`` on the cells and write bitlines and
+``uic`` elsewhere, so every output latch began with both S and SB at 0 and
+settled by a race at time 0. The bench expects DOUT to hold word 0 of each
+data state. When the SB pull-down of the latch was widened from 0.30 um to
+0.60 um (section 11.2), the race went the other way in the zeros and
+checkerboard copies, DOUT0 and DOUT1 ended high and the bench counted two
+state errors (standby, ff, scratch copy of the bench with the new latch). The
+start file now sets S and SB of every latch from word 0 of its state, and the
+bench reads 0 state errors again at 0.798 uA (standby, ff, drawn blocks,
+design run on commit 1b41bf8).
+
+6.13 Read energy over its limit on the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first simulation with every drawn block extracted read 3.11 pJ at tt,
+over the 3 pJ limit, where the same circuit with schematic blocks and
+estimated wire had read 2.65 pJ (energy, tt). The extraction found four
+loads that the estimates had missed: each DOUT's 77 um run to the lower
+edge, on Metal4, carried 7.6 fF; the decoder's eight predecoder lines ran the
+full height at a 0.5 um pitch and carried 26 to 40 fF each; the replica's
+GBL8 had been drawn 39 um long after an estimate (CG8) that took the GBL to
+be a column long, while the drawn column's GBL carries 2.9 fF; and the
+replica's RCLK and WLOFF pins ran 70 um up the block to its logic. DOUT now
+runs on Metal5 at its narrowest (4.8 fF), the predecoder lines are spread to
+a 1.75 um pitch and end at their last row (6 to 13 fF), GBL8 is 15 um long
+(4.0 fF), and the replica's long tracks are spaced apart. The read energy
+is 2.91 pJ (energy, tt, drawn blocks, design run on commit 1b41bf8).
+
+6.14 A latch sizing that moved the wordlines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The periphery row lines up each slice's N and P gates, so a slice whose NMOS
+grows to the width of its PMOS changes length. Widening the LATB inverter's
+NMOS from 0.15 um to 0.30 um shortened the column by 0.06 um, which would
+have moved the eight upper wordlines off the decoder's pitch-matched rows.
+The change was dropped before it reached the layout checks. The single DOUT
+driver of section 11.2 is shorter than the stacked pair it replaced, so the
+row keeps its height with a 0.81 um space at the end of its middle slices,
+and every port of the column stays where it was.
+
 7 Crossings
 -----------
 
@@ -996,3 +1041,167 @@ LBL of 0.001%, 0.010% and 0.126% at -20 C, 27 C and 85 C from leakage alone,
 and a 3-sigma weak cell carries 2,850 times the leakage of 64 cells at 85 C.
 The 4.3% droop of the lengths bench comes mostly from wordline coupling
 through the selected cell, which the model leaves out.
+
+11 Drawn macro
+--------------
+
+11.1 Floorplan
+~~~~~~~~~~~~~~
+
+Every block is drawn by its own klayout.db script in ``layout/``, with kit
+PCells placed one at a time and every wire at a track written in the script.
+``layout/macro.py`` places them and draws the joining tracks, and writes the
+macro's GDS and its LEF abstract. The table below gives the blocks.
+
+=================== ============== ======= ===================================
+Block               Size (um)      MOS     Placed
+=================== ============== ======= ===================================
+baulk_column        5.00 x 87.63   166     16 times at a 5.00 um pitch
+baulk_decoder       24.00 x 87.63  203     twice at the left end, read decoder
+                                           next to bit 0
+baulk_replica       22.30 x 87.63  215     at the far end of the wordlines,
+                                           1.0 um beyond bit 15
+baulk_write_driver  5.00 x 7.10    11      under each column, abutting it
+baulk_timing        21.05 x 7.10   23      below the decoders
+baulk_macro         155.90 x       3444    0.0175 mm2
+                    112.23
+=================== ============== ======= ===================================
+
+The columns abut, so wordlines, PCHB, KEN and LAT join by abutment. The
+decoders' wordline drivers sit in the cell rows, one a row, and each drives a
+Metal3 line from its stub to bit 0. The write decoder's lines cross the read
+decoder, which draws no Metal3. The replica brings KEN, LAT and PCHB on
+Metal3 to its left edge at the heights of the column's lines. Below the
+decoders, twelve Metal3 tracks join the timing block, the decoder inputs,
+the address pins and the replica's RCLK and WLOFF. PCHB rises beside bit 0
+on Metal2 and feeds the three PCHB lines, and WCLK reaches the write-driver
+row the same way. Each DOUT leaves its column's latch through a via stack
+and runs to the lower edge on Metal5, 0.20 um wide. The supplies are two
+Metal4 lines at the left edge, joined to every block's Metal3 straps.
+
+11.2 Access margin
+~~~~~~~~~~~~~~~~~~
+
+The stage table below compares the read of bit 15 at ss, -20 C before and
+after the changes of this section (read_access). The first column is from
+the clean-clone CI of commit 3f5d030, with the extracted column and the
+other blocks as schematics with estimated wire. The second is from a design
+run on commit 1b41bf8 with every drawn block extracted and the joining
+tracks valued from the macro extraction (``signoff sim signoff/baulk.toml
+read_access --corner ss``).
+
+========== ============ ============ ==========
+Stage      Before (ns)  After (ns)   Budget
+========== ============ ============ ==========
+PCHB       0.61         0.29         0.45
+RCLK       1.09         0.61         0.85
+far RWL    1.71         1.24         1.35
+LBL        2.00         1.53         1.65
+GBL        2.29         1.82         1.95
+LAT        2.83         2.46         2.45
+DOUT       3.77         3.15         3.10
+========== ============ ============ ==========
+
+At 85 C the read takes 3.08 ns. The changes, each kept from a side-by-side
+on a scratch copy of the read_access run at ss:
+
+* PCHB comes from one AOI gate of CLK, RE and WLOFF in place of two NAND2
+  and an inverter, so precharge ends two gates after the clock.
+* The PCHB, RCLK and LAT pull-ups are single PMOS of 4, 3 and 3 um. The
+  stacked pairs they replace had four times the gate for the same drive,
+  and removing the stacks took 12 nA more standby current. With wider
+  stacked pairs (8, 6 and 6 um) the read took 3.10 ns and 2.80 pJ; with the
+  single devices 2.74 ns and 2.72 pJ (scratch runs, schematic blocks).
+* The wordline-off detector moved from the timing block to the far end of
+  the replica wordline, and a driver returns its buffered level as WLOFF
+  (review case R14).
+* The latch's SB pull-down is 0.60 um, and its DOUT driver is one PMOS of
+  0.75 um and one NMOS of 0.50 um in place of two stacked pairs. This took
+  0.07 ns and 0.08 pJ off (scratch runs) for 4 nA of standby current.
+
+The replica's LAT must come after the GBL of every column. Over the 8
+mismatch samples at sf, -20 C, the GBL of bit 15 fell between 1.401 ns and
+1.445 ns, a spread of 0.044 ns, and the earliest LAT came at 1.802 ns, a
+margin of 0.357 ns, 8.1 times the spread against the 1.3 required (``make
+lat-margin``, read_access, sf, 8 samples, drawn blocks, commit 8687a03).
+
+The standby current is 0.798 uA at ff with all ones (standby, drawn blocks,
+same design run), within the 1.0 uA aim. On the lengths bench at ss the
+keeper enable comes 3.80 ns after precharge ends, 1.49 times t_dec + t_drop,
+and the keeper charge is at most 0.082% (lengths, ss, extracted replica).
+
+11.3 Read energy
+~~~~~~~~~~~~~~~~
+
+The table below gives the read energy of 0xFFFF after 0x0000 by block
+(energy, tt). Each block group has its own supply, and a joining track is
+charged by the block that drives it. The first column is the clean-clone CI
+of commit 3f5d030 with schematic blocks and estimated wire, the second the
+first run with every block drawn and extracted, and the third the design run
+on commit 1b41bf8.
+
+=============== ============= ============== ============
+Block           3f5d030 (pJ)  First drawn    1b41bf8 (pJ)
+                              (pJ)
+=============== ============= ============== ============
+columns         1.76          1.86           1.81
+replica         0.42          0.55           0.52
+timing          0.35          0.41           0.38
+read decoder    0.18          0.28           0.20
+write decoder   0.00          0.00           0.00
+total           2.72          3.11           2.91
+=============== ============= ============== ============
+
+The limit of 3 pJ is met. The aim of 2.7 pJ is not, after three attempts: a
+single-device DOUT driver (2.72 pJ to 2.65 pJ on the schematic blocks),
+DOUT on Metal5 at its narrowest (3.11 pJ to 3.03 pJ on the drawn blocks),
+and spread, shortened decoder and replica tracks (3.03 pJ to 2.91 pJ). The
+charge left is mostly needed by the specification's loads and the phase
+lines. The 16 DOUT loads of 10 fF and a kit inverter, with their 4.8 fF
+runs, take about 0.40 pJ. PCHB (about 150 fF over 16 columns), LAT (92 fF)
+and KEN (73 fF) take about 0.45 pJ. The LBLs, GBLs and latch nodes of 16
+columns take about 0.9 pJ, and the rest is current through gates while
+their inputs pass mid-supply. Smaller phase drivers saved no energy: with
+PCHB, RCLK and LAT pull-ups of 3, 2 and 2.5 um the read took 2.74 pJ
+against 2.72 pJ, because the slower edges cost more in the loads than the
+smaller gates saved (scratch runs, schematic blocks). The row energy_margin
+stands in ``signoff/pending``.
+
+11.4 Joining tracks
+~~~~~~~~~~~~~~~~~~~
+
+LVS refuses ideal elements, so ``cells/baulk_macro.spice`` holds only
+instances. ``benches/joining.py`` takes each net of the macro, sums its
+capacitance in the flat extraction of the whole macro, and subtracts what
+the extractions of the leaf blocks already hold on the ports that the net
+joins. ``make wire`` writes the result to ``benches/macro_wire.inc``, and
+``benches/patterns.py`` puts those capacitors into the two copies of the
+macro that the benches instantiate (the wired copy and the energy bench's
+supply-split copy) and the phase-line share into the column benches. The
+table below gives the main values (``make wire``, commit 1b41bf8).
+
+============ ========== ==========================================
+Net          Track (fF) Run
+============ ========== ==========================================
+RCLK         19.9       timing block to the read decoder and replica
+WLOFF        17.3       replica to the timing block
+WCLK         10.0       timing to the write decoder and driver row
+PCHB         9.6        riser beside bit 0 to the three lines
+DOUT, each   4.8        latch to the lower edge on Metal5
+WBL, each    4.1        coupling to the neighbouring column's WBLB
+RA, WA       4 to 12    pins to the decoder inputs
+============ ========== ==========================================
+
+11.5 Checks
+~~~~~~~~~~~
+
+``signoff/macro.toml`` lists the four drawn leaf blocks and the macro. Each
+has no error in the kit's KLayout deck and matches its schematic in LVS
+(3444 devices and 45 ports for the macro), and the LEF abstract covers all
+of the macro's metal with pins or obstruction (``signoff run
+signoff/macro.toml``). Its row macro_function writes words 6 and 9, which
+differ in every address bit, with 0x5555 and 0xAAAA through the write
+decoder and reads each back through the read decoder, the last read turning
+every DOUT round. The decoder's planted fault is a slip in its layout script
+(the PH2 predecoder takes AB3 in place of A3), which LVS of the decoder
+fails with port A3 short of two gates.
