@@ -467,7 +467,8 @@ def document(macro, column, drawn, run_name, lef):
             "block below them, the replica at the far end of the wordlines and the write drivers "
             "under their columns. The LEF abstract `build/gds/baulk_macro.lef` gives the pins "
             "below, with every metal layer up to Metal5 as obstruction over the whole macro. "
-            "The origin is the lower left corner.",
+            "The origin is the lower left corner, and a bus is given from bit 0 to its highest "
+            "bit.",
             pin_table(pins),
             "![Drawn macro](macro_layout.png)",
             "The critical column is 5.00 um wide and 87.6 um tall, with the bitcells in mirrored "

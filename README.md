@@ -14,11 +14,13 @@ LBL down, and one keeper sizing serves LBLs of 8 to 64 cells. A NAND of the
 two LBLs drives the column's global bitline (GBL), and a latch opened by a
 replica column holds DOUT through the next precharge.
 
-Every block is a hand-written SPICE subcircuit in `cells/`. The critical bit
-column is drawn by a short klayout.db script (`layout/`), passes the kit's
-DRC and matches its schematic in LVS, and every bench that holds a column
-simulates its extraction in all 16 places. The other blocks are simulated as
-transistors with junction areas and estimated wire loads.
+Every block is a hand-written SPICE subcircuit in `cells/` and is drawn by
+its own short klayout.db script in `layout/`. `layout/macro.py` places the
+blocks, draws the joining tracks and writes the macro's GDS and LEF
+abstract. Every block passes the kit's DRC and matches its schematic in LVS,
+and every bench simulates the extraction of each drawn block it holds, with
+the joining tracks valued from the extraction of the whole macro. The drawn
+macro is 155.9 um by 112.2 um (0.0175 mm2).
 
 A Python model of the column read (`model/`) takes its parameters from block
 simulations at the same corner and predicts the read delay at 8 to 64 cells,
@@ -29,17 +31,19 @@ datasheet is `doc/datasheet.md`.
 ## 1 Block diagram
 
 ```
-            bit 0                            bit 15 (critical)   replica
- +--------+--------------------------------------------------+---------+
- | write  | words 8-15   baulk_bitcell      (LBL1)           | 64-cell |
- | decode |--------------------------------------------------| load,   |
- |        | baulk_lbl_keeper x2, baulk_merge, baulk_gbl_latch| 12-cell |
- | read   |--------------------------------------------------| replica |
- | decode | words 0-7    baulk_bitcell      (LBL0)           | column  |
- +--------+--------------------------------------------------+---------+
- | timing | baulk_write_driver (one each a bit)                        |
- +--------+------------------------------------------------------------+
-      CLK RE WE RA[3:0] WA[3:0]          DIN[15:0] DOUT[15:0]
+ +---------+---------+-------------------------------------------+---------+
+ | write   | read    | words 8-15     baulk_bitcell      (LBL1)  | replica |
+ | decoder | decoder |-------------------------------------------| 64-cell |
+ |         |         | baulk_lbl_keeper x2, baulk_merge,         | LBL,    |
+ |         |         | baulk_gbl_latch                           | 12-cell |
+ |         |         |-------------------------------------------| LBL,    |
+ |         |         | words 0-7      baulk_bitcell      (LBL0)  | RWL     |
+ +---------+---------+-------------------------------------------+---------+
+ |  joining tracks   | baulk_write_driver, one under each column |
+ +-------------------+-------------------------------------------+
+ |  baulk_timing     |   DIN[15:0] (Metal2)   DOUT[15:0] (Metal5)
+ +-------------------+
+   RA WA CLK RE WE (Metal2)          bit 0 ........... bit 15 (critical)
 ```
 
 The blocks are listed below. The column and the macro are the levels above
@@ -53,8 +57,8 @@ the leaf blocks.
 | baulk_merge | NAND2 of the two LBLs, stacked GBL pull-down |
 | baulk_gbl_latch | GBL precharge, half keeper, latch transparent while LAT is high, DOUT driver |
 | baulk_write_driver | clocked NMOS pull-downs and a cross-coupled PMOS pair, both bitlines released while WCLK is low |
-| baulk_timing | PCHB, RCLK and WCLK from CLK, RE, WE and the replica wordline |
-| baulk_replica | replica wordline, replica 12-cell column for LAT, replica stack on a 64-cell load for KEN |
+| baulk_timing | PCHB, RCLK and WCLK from CLK, RE, WE and the replica's WLOFF |
+| baulk_replica | replica wordline with its far-end detector (WLOFF), replica 12-cell column for LAT, replica stack on a 64-cell load for KEN, every read stack drawn from the bitcell's |
 | baulk_column | 16 bitcells, two keepers, merge and latch |
 | baulk_macro | 16 columns, 16 write drivers, two decoders, timing and replica |
 
@@ -69,6 +73,24 @@ The macro pins are given below.
 | WE, WA[3:0], DIN[15:0] | in | as RA. A read of the word written in the same cycle is undefined |
 | DOUT[15:0] | out | valid 4.0 ns after CLK rises, held through the next precharge, one transition at most per read |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
+
+Every signal pin lies on the lower edge of the drawn macro, and the supplies
+run the full height at its left edge. The positions below come from the LEF
+abstract that `make layout` writes (`build/gds/baulk_macro.lef`), with the
+origin at the lower left corner. A bus is given from bit 0 to its highest
+bit.
+
+| Pin | Layer | Shape (um) | Centre (um) |
+|---|---|---|---|
+| RA[3:0] | Metal2 | 0.26 x 0.60 | 2.60, 0.30 to 5.00, 0.30 |
+| WA[3:0] | Metal2 | 0.26 x 0.60 | 5.80, 0.30 to 8.20, 0.30 |
+| CLK | Metal2 | 0.26 x 0.60 | 11.78, 0.30 |
+| RE | Metal2 | 0.26 x 0.60 | 12.80, 0.30 |
+| WE | Metal2 | 0.26 x 0.60 | 25.55, 0.30 |
+| DIN[15:0] | Metal2 | 0.30 x 0.60 | 53.05, 0.30 to 128.05, 0.30 |
+| DOUT[15:0] | Metal5 | 0.20 x 0.60 | 54.50, 0.30 to 129.50, 0.30 |
+| VSS | Metal4 | 0.50 x 112.23 | 0.60, 56.12 |
+| VDD | Metal4 | 0.50 x 112.23 | 1.40, 56.12 |
 
 ## 3 Results
 
@@ -148,8 +170,10 @@ targets of their own:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the column and the three-column tile into `build/gds` |
-| `make picture` | writes `doc/column_layout.png` from the drawn tile |
+| `make layout` | draws every block, the three-column tile, the macro and its LEF into `build/gds` |
+| `make picture` | writes `doc/column_layout.png` and `doc/macro_layout.png` |
+| `make wire` | extracts the macro and its blocks and writes the joining-track capacitance, `benches/macro_wire.inc` |
+| `make lat-margin` | the replica's LAT margin over the GBL fall at sf, 8 mismatch samples |
 | `make extract` | extracts the column and the tile, and runs the benches that hold the column at every corner |
 | `make corners` | pattern benches at every corner, with the mismatch run of the critical column |
 | `make crossings` | each block's shortest bench at the crossings of process, temperature and supply |
@@ -171,7 +195,7 @@ checks that the rest is there.
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 | every simulation, with the kit's PSP models through OSDI |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
-| KLayout | draws the column with klayout.db and runs the kit's DRC deck |
+| KLayout | draws every block and the macro with klayout.db and runs the kit's DRC deck |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with numpy, scipy and pytest | stimulus generation, read checking, the column model and unit tests |
 | matplotlib | `make plot` and `make access-sweep` only |
@@ -183,7 +207,7 @@ checks that the rest is there.
 | Folder | Content |
 |---|---|
 | `cells/` | one subcircuit a block |
-| `layout/` | the klayout.db script of the column (`column.py`) and its periphery row (`periphery.py`) |
+| `layout/` | one klayout.db script a block (`column.py` with `periphery.py`, `decoder.py`, `timing.py`, `replica.py`, `write_driver.py`) and the macro (`macro.py`) |
 | `benches/` | ngspice decks, their include files and the Python measurements |
 | `benches/stim/` | stimulus and expectation files, generated by `benches/patterns.py` |
 | `signoff/` | the locked limits, the configuration and the pending list |
