@@ -13,10 +13,10 @@ baulk_macro checkerboard and inverse at 25 MHz
 * Default relative tolerance. With the defined start of macro_dut.inc it read
 * without error at the five corners, as at reltol=3e-4, in about 0.7 of the
 * time (extracted column, doc/design_notes.rst, sections 5.2 and 6.9).
-* Trapezoidal integration read without error at the five corners, as gear did,
-* with 23% fewer iterations at tt, and so did trtol 10 on top of it
-* (doc/design_notes.rst, section 5.2).
-.option method=trap trtol=10
+* Gear integration, as every other macro bench. Trapezoidal integration, 23%
+* fewer iterations at tt, stopped at ss in the AOI of the drawn timing block
+* (doc/design_notes.rst, section 6.15). trtol 10 read as the default did.
+.option method=gear trtol=10
 .tran 0.5n 1930n 0 5n
 .control
 set num_threads=1

@@ -749,6 +749,20 @@ driver of section 11.2 is shorter than the stacked pair it replaced, so the
 row keeps its height with a 0.81 um space at the end of its middle slices,
 and every port of the column stays where it was.
 
+6.15 Trapezoidal integration stopped in the drawn timing block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every block drawn and the timing block's new AOI, the macro pattern at
+ss stopped at 873 ns with "timestep too small" at the node between the AOI's
+CLK and RE pull-downs (xtiming.na), under the trapezoidal integration that
+section 5.2 had chosen for speed. The other four corners read without error
+(macro_pattern, drawn blocks, sign-off run of commit 028ce3d in the working
+tree). The same run with gear read without error in 11.8 minutes, and with
+trapezoidal integration damped by ``xmu=0.4`` in 9.8 minutes (scratch copies
+of the ss run, the machine shared with two other runs). The bench is back on
+gear, which every other macro bench uses, because the damped setting was
+tried at ss alone.
+
 7 Crossings
 -----------
 
