@@ -37,7 +37,7 @@ lengths:
 # doc/lengths.png from the ss run of make lengths
 plot:
 	$(PYTHON) doc/plot_lengths.py --data build/lengths/spec/lengths/ss/lengths.dat \
-	  --title "lengths bench, corner ss (1.08 V, -20 C), schematic, extracted wire per cell" --out doc/lengths.png
+	  --title "lengths, ss (1.08 V, -20 C), extracted replica and wire" --out doc/lengths.png
 
 # replica LAT margin over the GBL fall of bit 15 at sf, 8 mismatch samples
 lat-margin:
@@ -48,7 +48,7 @@ lat-margin:
 access-sweep:
 	$(SIGNOFF) sim $(CONFIG) read_access -j $(JOBS) --corner ss --at temp=-20,27,85 --at vdd=1.08,1.2,1.32 --out build/access
 	$(PYTHON) doc/plot_access.py --runs build/access/spec/read_access \
-	  --title "read_access, corner ss, extracted column" --out doc/access.png
+	  --title "read_access, corner ss, drawn blocks extracted" --out doc/access.png
 
 # write trip of the bitcell and write driver at 0.95 V, every corner and both temperature ends
 write-margin:

@@ -424,7 +424,8 @@ def document(macro, column, drawn, run_name, lef):
             "VDD in the slowest read of bit 15 (read_access, extracted blocks, ss, 1.08 V).",
             access_stages(macro),
             "The plot below gives read access against temperature at three supplies. It comes "
-            "from `make access-sweep` of 2026-12-24 (read_access at ss, extracted column), not "
+            "from `make access-sweep` of 2026-12-24 on the drawn blocks (read_access at ss, commit "
+            "a2142ff), not "
             "from the sign-off run.\n\n"
             "![Read access against temperature and supply](access.png)")
 
@@ -455,7 +456,8 @@ def document(macro, column, drawn, run_name, lef):
             vmin_lengths(macro),
             "![Model Vmin against LBL length](vmin.png)",
             "The plot below shows the LBL waveforms of one column at 8 to 64 cells with one keeper "
-            "sizing (`make lengths plot`, lengths, ss, schematic with the extracted wire per cell).\n\n"
+            "sizing (`make lengths plot` of 2026-12-24, lengths, ss, commit a2142ff, extracted timing, "
+            "replica and decoder, schematic cells and keepers with the extracted wire per cell).\n\n"
             "![LBL waveforms at 8 to 64 cells](lengths.png)")
 
     (width, height), pins = lef
@@ -485,7 +487,8 @@ def document(macro, column, drawn, run_name, lef):
             "(bist_sim and bist_flow).", bist_figures(macro),
             "In `make selftest` the controller runs in Icarus through ngspice's d_cosim and "
             "drives the transistor macro at tt through the whole self-test. Its run of 2026-12-24 "
-            "gave done = 1 and pass = 1 (selftest, extracted column, outside the sign-off run).")
+            "gave done = 1 and pass = 1 (selftest, extracted column and schematic periphery, before "
+            "the other blocks were drawn, outside the sign-off run).")
 
     section("Planted faults",
             "Each planted fault is a patch that the sign-off run applies to a copy of the "

@@ -94,61 +94,73 @@ bit.
 
 ## 3 Results
 
-The figures below come from the clean-clone `.ci/run` of 2026-12-24
-(commit 3f5d030), in which `signoff run` ended in SIGNOFF PASS for both
-`signoff/baulk.toml` and `signoff/column.toml`. Every bench that holds a
-column simulates the extracted critical column (capacitance only) in each of
-its places, and the other blocks are schematics with junction areas and
-estimated wire loads. signoff marks such a row "met on the schematic",
-because not every block is drawn. The datasheet, `doc/datasheet.md`, is
-written by `make datasheet` from the same run and gives the figures at each
-corner. What is still open is listed in `signoff/pending`.
+The figures below come from the clean-clone `.ci/run` of 2026-12-24 (commit
+a2142ff) on six cores. Its `signoff run` ended in SIGNOFF PASS for
+`signoff/column.toml` and `signoff/macro.toml`, and in SIGNOFF OPEN for
+`signoff/baulk.toml`, where the only item that failed is the project's
+energy aim, listed in `signoff/pending`. Every bench simulates the
+extraction (capacitance only) of each drawn block it holds, joined by the
+macro's tracks with the capacitance that the extraction of the whole macro
+gives them. The lengths and model benches take the bitcell and keeper as
+schematics with the extracted wire of a cell. signoff marks the rows of
+`signoff/baulk.toml` "met on the schematic" because the kit inverter that
+loads each DOUT has no layout. The datasheet, `doc/datasheet.md`, is written
+by `make datasheet` from the same run and gives the figures at each corner.
 
-The table below holds one line for each row of the two configurations, with
-the worst figure over the row's corners and samples.
+The table below holds one line for each row of the three configurations,
+with the worst figure over the row's corners and samples.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
-| function_typ | 0 errors | 0 errors | macro_pattern, tt | extracted column |
-| function_corners | 0 errors | 0 errors at every corner | macro_pattern, every corner | extracted column |
-| read_access | at most 4.0 ns | 3.77 ns | read_access, ss, -20 C (3.63 ns at 85 C) | extracted column |
-| keeper_charge | at most 5% | 0.084% | lengths, ss, worst of 8 to 64 cells and the 3-sigma weak cell | schematic, extracted wire per cell |
-| hold_droop | at most 30% | 4.3% | lengths, ff | schematic, extracted wire per cell |
-| hold_output | 0 errors | 0 errors | lengths, ff | schematic, extracted wire per cell |
-| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.534 ns | column_pattern, 0.95 V, every corner, 8 samples each | extracted column |
-| read_energy | at most 3 pJ | 2.72 pJ after 0x0000, 2.16 pJ after 0xFFFF | energy, tt | extracted column |
-| standby_leakage | at most 1.5 uA | 0.767 uA (all ones) | standby, ff | extracted column |
-| address | 0 errors | 0 errors | address, tt | extracted column |
-| column_function | 0 errors | 0 errors at every corner | column_read (column.toml) | extracted column |
-| lbl_coupling | at most 20% | 8.02% | lbl_coupling, ff (column.toml) | extracted tile |
-| model_agreement | at most 10% | 2.16% | model, sf (1.16% to 2.16% at the five corners) | model |
+| function_typ | 0 errors | 0 errors | macro_pattern, tt | extracted blocks |
+| function_corners | 0 errors | 0 errors at every corner | macro_pattern, every corner | extracted blocks |
+| read_access | at most 4.0 ns | 3.15 ns | read_access, ss, -20 C (3.08 ns at 85 C) | extracted blocks |
+| keeper_charge | at most 5% | 0.082% | lengths, ss, worst of 8 to 64 cells and the 3-sigma weak cell | extracted replica, schematic cells |
+| hold_droop | at most 30% | 4.0% | lengths, ff | extracted replica, schematic cells |
+| hold_output | 0 errors | 0 errors | lengths, ff | extracted replica, schematic cells |
+| pattern_low_supply | 0 errors | 0 errors in all 40 samples, slowest LBL 0.521 ns | column_pattern, 0.95 V, every corner, 8 samples each | extracted blocks |
+| read_energy | at most 3 pJ | 2.91 pJ after 0x0000, 2.30 pJ after 0xFFFF | energy, tt | extracted blocks |
+| standby_leakage | at most 1.5 uA | 0.798 uA (all ones) | standby, ff | extracted blocks |
+| address | 0 errors | 0 errors | address, tt | extracted blocks |
+| column_function | 0 errors | 0 errors at every corner | column_read (column.toml) | extracted blocks |
+| lbl_coupling | at most 20% | 7.72% | lbl_coupling, ff (column.toml) | extracted tile |
+| macro_function | 0 errors | 0 errors at every corner | macro_read (macro.toml) | flat extraction of the whole macro |
+| model_agreement | at most 10% | 2.05% | model, sf (1.00% to 2.05% at the five corners) | model |
 | model_vmin (project row) | at most 0.95 V | at most 0.70 V, the lowest supply simulated | model_vmin, every corner, 2 mismatch runs | model |
-| read_low_supply (stretch) | 0 errors | 0 errors, LBL 0.577 ns | column_pattern, tt, 0.8 V | extracted column |
-| length_delay_ratio (stretch) | at most 2 | 1.55 | lengths, ss | schematic, extracted wire per cell |
+| access_margin (project row) | at most 3.4 ns | 3.15 ns | read_access, ss, -20 C | extracted blocks |
+| energy_margin (project row) | at most 2.7 pJ | 2.91 pJ, not met, in `signoff/pending` | energy, tt | extracted blocks |
+| standby_margin (project row) | at most 1.0 uA | 0.798 uA | standby, ff | extracted blocks |
+| read_low_supply (stretch) | 0 errors | 0 errors, LBL 0.561 ns | column_pattern, tt, 0.8 V | extracted blocks |
+| length_delay_ratio (stretch) | at most 2 | 1.67 | lengths, ss | extracted replica, schematic cells |
 | bist_bench, bist_reset | 0 | 0 failures, 0 unknown outputs | bist_sim (Icarus) | RTL |
 | bist_setup_slack, bist_hold_slack, bist_route | at least 0 ns, at least 0 ns, 0 | 10.25 ns, 0.119 ns, 0 violations | bist_flow, slow and fast with a 5% derate | routed controller |
 
-Every planted fault was caught in that run: conventional_keeper
-(keeper_charge), decoder_ignores_a3 (address), read_gate_on_qb (model_vmin),
-bist_short_count (bist_bench) and the layout fault open_rbl_contact (LVS).
-The drawn tile is shown below on its side, with the bitcells at both ends
-and the periphery row in the middle (`make picture`, from
-`layout/column.py`).
+DRC, LVS and the LEF abstract passed for every drawn block and the whole
+macro (3444 transistors). Every planted fault was caught in that run:
+conventional_keeper (keeper_charge), read_gate_on_qb (model_vmin),
+bist_short_count (bist_bench), the column's layout fault open_rbl_contact
+(LVS) and the decoder's layout fault predecoder_wrong_track (LVS). The drawn
+macro is shown below (`make picture`, from `layout/macro.py`), with the two
+decoders at the left, the 16 columns, the replica at the right, and the
+timing block, the joining tracks and the write drivers along the lower edge.
 
-![Three-column tile, words 0-7 left, periphery row, words 8-15 right](doc/column_layout.png)
+![Drawn macro, 155.9 um by 112.2 um](doc/macro_layout.png)
+
+The replica's LAT came 0.357 ns after the latest GBL fall of bit 15 over 8
+mismatch samples at sf, 8.1 times the 0.044 ns spread of that fall (`make
+lat-margin`, commit 8687a03, same circuits). The stage table of the read,
+the energy by block and the attempts on the energy aim are in
+`doc/design_notes.rst`, section 11.
 
 The plot below shows the local bitlines of the lengths bench at ss, with the
 extracted wire per cell on each LBL. The 8- to 32-cell LBLs have fallen
-before KEN rises. The 64-cell LBLs are still at about 0.35 V and 0.55 V (the
-3-sigma weak cell) then, and the keeper charge stays at most 0.084%, so the
-keeper gate holds MK off while a read pulls the LBL down. The held 64-cell
-LBL stays at VDD. It is written by `make lengths plot` (doc/plot_lengths.py)
-from the lengths run at ss, on the schematic with the extracted wire per
-cell.
+before KEN rises. The 64-cell LBLs are still falling then, and the keeper
+charge stays at most 0.082%, so the keeper gate holds MK off while a read
+pulls the LBL down. The held 64-cell LBL stays at VDD. It is written by
+`make lengths plot` (doc/plot_lengths.py) from the lengths run at ss on
+commit a2142ff, with the extracted timing, replica and decoder.
 
 ![LBL waveforms at 8 to 64 cells, corner ss](doc/lengths.png)
-
-The plot comes from the lengths bench, which holds no drawn column.
 
 ## 4 Use
 
