@@ -15,12 +15,12 @@ typ: layout
 	$(SIGNOFF) sim $(CONFIG) macro_pattern --corner tt -j 1
 
 # every corner of the pattern rows, with the fixed-seed mismatch run of the critical column
-corners:
+corners: layout
 	$(SIGNOFF) sim $(CONFIG) macro_pattern column_pattern -j $(JOBS) --out build/corners
 
 # each block's shortest bench at the crossings of process, temperature and supply
 CROSSINGS := ss:85:1.08 ff:-20:1.32 ff:85:1.08 sf:85:1.08 fs:-20:1.32
-crossings:
+crossings: layout
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; rest=$${crossing#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
 	  out=build/crossings/$$corner-$$temp-$$vdd; \
@@ -31,7 +31,7 @@ crossings:
 	done; exit $$status
 
 # one column at 8, 16, 32 and 64 cells per LBL, every corner
-lengths:
+lengths: layout
 	$(SIGNOFF) sim $(CONFIG) lengths -j $(JOBS) --out build/lengths
 
 # doc/lengths.png from the ss run of make lengths
@@ -40,18 +40,18 @@ plot:
 	  --title "lengths, ss (1.08 V, -20 C), extracted replica and wire" --out doc/lengths.png
 
 # replica LAT margin over the GBL fall of bit 15 at sf, 8 mismatch samples
-lat-margin:
+lat-margin: layout
 	$(SIGNOFF) sim $(CONFIG) read_access -j $(JOBS) --corner sf --samples 8 --out build/lat_margin
 	$(PYTHON) benches/latmargin.py build/lat_margin/spec/read_access
 
 # read access at ss against temperature and supply, and doc/access.png
-access-sweep:
+access-sweep: layout
 	$(SIGNOFF) sim $(CONFIG) read_access -j $(JOBS) --corner ss --at temp=-20,27,85 --at vdd=1.08,1.2,1.32 --out build/access
 	$(PYTHON) doc/plot_access.py --runs build/access/spec/read_access \
 	  --title "read_access, corner ss, drawn blocks extracted" --out doc/access.png
 
 # write trip of the bitcell and write driver at 0.95 V, every corner and both temperature ends
-write-margin:
+write-margin: layout
 	$(SIGNOFF) sim benches/design.toml write_margin -j $(JOBS) --corner tt,ss,ff,sf,fs --at vdd=0.95 --at temp=-20,85 --out build/write_margin/temps
 	$(SIGNOFF) sim benches/design.toml write_margin -j $(JOBS) --corner sf --at vdd=0.95 --samples 10 --out build/write_margin/sf_samples
 
@@ -95,7 +95,7 @@ wire: layout
 	$(PYTHON) benches/patterns.py
 
 # model agreement, Vmin against length with mismatch, leakage floor, and the longer Vmin study
-model:
+model: layout
 	$(SIGNOFF) sim $(CONFIG) model -j $(JOBS) --out build/model/agreement
 	$(SIGNOFF) sim $(CONFIG) model_vmin -j $(JOBS) --samples 2 --out build/model/vmin_lengths
 	$(SIGNOFF) sim model/design.toml floor -j $(JOBS) --corner tt,ss,ff,sf,fs --at temp=-20,27,85 --out build/model/floor

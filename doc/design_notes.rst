@@ -1050,7 +1050,8 @@ planted fault read_gate_on_qb, which gates the read data device from QB,
 takes the cell current to leakage and fails the row at every corner.
 
 The leakage floor (floor bench of ``make model``, ff, one run at each
-temperature on 2026-12-24) gives a hold droop of a 64-cell
+temperature on 2026-12-24, with the decoder, timing block and replica
+extracted from their drawing) gives a hold droop of a 64-cell
 LBL of 0.001%, 0.010% and 0.126% at -20 C, 27 C and 85 C from leakage alone,
 and a 3-sigma weak cell carries 2,850 times the leakage of 64 cells at 85 C.
 The 4.3% droop of the lengths bench comes mostly from wordline coupling
