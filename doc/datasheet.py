@@ -487,8 +487,8 @@ def document(macro, column, drawn, run_name, lef):
             "(bist_sim and bist_flow).", bist_figures(macro),
             "In `make selftest` the controller runs in Icarus through ngspice's d_cosim and "
             "drives the transistor macro at tt through the whole self-test. Its run of 2026-12-24 "
-            "gave done = 1 and pass = 1 (selftest, extracted column and schematic periphery, before "
-            "the other blocks were drawn, outside the sign-off run).")
+            "gave done = 1 and pass = 1 (selftest, every drawn block extracted, outside the "
+            "sign-off run).")
 
     section("Planted faults",
             "Each planted fault is a patch that the sign-off run applies to a copy of the "

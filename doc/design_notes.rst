@@ -990,11 +990,14 @@ worst hold slack 0.119 ns (fast corner), with no route violation
 gate-level simulation were not run.
 
 ``make selftest`` runs the controller in Icarus through ngspice's d_cosim,
-driving the transistor macro (extracted column) at tt through kit buffers
+driving the transistor macro (every drawn block extracted) at tt through kit buffers
 with 100 ps edges, and reading DOUT back through bridges at VDD/2. It runs
 reset, start and the whole self-test, and measures done and pass at
 2,230 ns. On 2026-12-24 it gave done = 1 and pass = 1 in 16.5 CPU minutes,
-with a CI run sharing the machine (selftest, tt). ngspice lowers ``trtol`` to
+with a CI run sharing the machine (selftest, tt). Its run of 2026-12-24
+on every drawn block extracted (decoders, timing block, replica, write
+drivers and columns) gave done = 1 and pass = 1 again, in 14 minutes on one
+core with a two-core CI beside it. ngspice lowers ``trtol`` to
 1 for XSPICE devices, which made a first run take 29 minutes, so the deck
 sets ``xtrtol=7`` as the other macro benches have. A copy of the deck with
 bit 6 of word 15 held at 0 through 100 ohm read 0x5515 from word 15, and the
@@ -1056,6 +1059,18 @@ LBL of 0.001%, 0.010% and 0.126% at -20 C, 27 C and 85 C from leakage alone,
 and a 3-sigma weak cell carries 2,850 times the leakage of 64 cells at 85 C.
 The 4.3% droop of the lengths bench comes mostly from wordline coupling
 through the selected cell, which the model leaves out.
+
+The longer Vmin study of ``make model`` (vmin bench of ``model/design.toml``,
+tt, ss and sf at 27 C, sigma 5.7%, 10,000 draws, run on 2026-12-24 with the
+decoder, timing block and replica extracted from their drawing) found no
+failing draw at any length down to the lowest supply it simulated: 0.70 V at
+tt and sf, 0.75 V at ss. At ss the 0.70 V run stopped at 62 ns with
+"timestep too small" in the extracted periphery; the study counts that
+supply as failing, so its ss Vmin is 0.75 V, and signoff marks the ss run
+failed because the study says so on stderr. ``make model`` therefore ends
+with an error at its last step. The ss run at 0.70 V has not been made to
+converge; the 0.95 V limit of model_vmin is not judged by this study but by
+the model_vmin bench of the sign-off run.
 
 11 Drawn macro
 --------------
