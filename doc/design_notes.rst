@@ -1063,14 +1063,18 @@ through the selected cell, which the model leaves out.
 The longer Vmin study of ``make model`` (vmin bench of ``model/design.toml``,
 tt, ss and sf at 27 C, sigma 5.7%, 10,000 draws, run on 2026-12-24 with the
 decoder, timing block and replica extracted from their drawing) found no
-failing draw at any length down to the lowest supply it simulated: 0.70 V at
-tt and sf, 0.75 V at ss. At ss the 0.70 V run stopped at 62 ns with
-"timestep too small" in the extracted periphery; the study counts that
-supply as failing, so its ss Vmin is 0.75 V, and signoff marks the ss run
-failed because the study says so on stderr. ``make model`` therefore ends
-with an error at its last step. The ss run at 0.70 V has not been made to
-converge; the 0.95 V limit of model_vmin is not judged by this study but by
-the model_vmin bench of the sign-off run.
+failing draw at any length down to 0.70 V, the lowest supply it simulates,
+at all three corners (ss rerun after the fix below, the others from the
+first run).
+
+Its first run failed at ss: the column read at 0.70 V stopped with
+"timestep too small" at 62.455 ns, the stop time itself, after every step
+before it. The stop was half a 10 ps print step off the grid; the same deck
+ran to 62.46, 62.96 and 63.5 ns, each a whole step, and failed again at
+62.955 ns, so an off-grid stop is the cause. Fix: where ngspice fails at the
+stop itself, ``model/spice.py`` runs the read again to the next whole print
+step and cuts the waves at the stop (tests in ``tests/test_model.py``); a
+failure before the stop still fails. Decks that run through are unchanged.
 
 11 Drawn macro
 --------------

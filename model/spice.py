@@ -1,7 +1,9 @@
 #-------------------------------------------------------------------------------
 # spice.py  decks of the column model, their runs and results
 #-------------------------------------------------------------------------------
+import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -22,6 +24,7 @@ ENABLE_TAIL    = 0.25        # block transient beyond the periphery read, share 
 SWEEP_GRID     = 24          # DC table steps of the supply sweep
 SWEEP_STEP_PS  = 20
 STACKS         = 40
+COLUMN_STEP_PS = 10          # print step of the column read
 TIMEOUT_S      = 600
 
 
@@ -186,8 +189,8 @@ def periphery(lines):
     return lines
 
 
-def column_deck(runner, vdd, window):
-    stop = CLOCK_RISE_NS + window
+def column_deck(runner, vdd, window, tail=0.0):
+    stop = CLOCK_RISE_NS + window + tail
     lines = runner.preamble("baulk column read at 8, 16, 32 and 64 cells for the model")
     lines.append(f".include {runner.root / 'benches' / 'stack_load.inc'}")
     lines = periphery(lines)
@@ -214,7 +217,7 @@ def column_deck(runner, vdd, window):
     saved = "vdd clk pchb ken rwl0 " + " ".join(f"lbl_{cells}" for cells in LENGTHS)
     lines += [
         "",
-        f".tran 10p {stop:.3f}n",
+        f".tran {COLUMN_STEP_PS}p {stop:.3f}n",
         ".control",
         "set num_threads=1",
         f"save {saved}",
@@ -229,10 +232,25 @@ def column_deck(runner, vdd, window):
     names = ["time"] + saved.split()
     waves = read_table(path, names)
     waves["time"] = waves["time"] * 1e9
+    if tail > 0:
+        kept = waves["time"] <= stop - tail + 1e-6
+        waves = {name: values[kept] for name, values in waves.items()}
     supply = float(np.median(waves["vdd"]))
     if abs(supply - vdd) > 1e-3:
         raise SimulationError(f"column read ran at {supply:.4f} V, not at {vdd:.4f} V")
     return waves
+
+
+def whole_step_tail(stop_ns, step_ps=COLUMN_STEP_PS):
+    """Time from stop_ns to the next whole print step after it."""
+    step = step_ps / 1000
+    return (math.floor(stop_ns / step + 1e-6) + 1) * step - stop_ns
+
+
+def stopped_at_end(error, stop_ns):
+    """ngspice's 'timestep too small' at the stop time itself, with every step before it taken."""
+    found = re.search(r"too small; time = ([-+0-9.eE]+)", str(error))
+    return found is not None and abs(float(found.group(1)) * 1e9 - stop_ns) < 1e-3
 
 
 #-------------------------------------------------------------------------------
@@ -439,7 +457,14 @@ def shared_charge(tran, vdd):
 def column_read(runner, vdd, attempts=3):
     window = window_ns(vdd)
     for _ in range(attempts):
-        waves = column_deck(runner, vdd, window)
+        try:
+            waves = column_deck(runner, vdd, window)
+        except SimulationError as error:
+            if not stopped_at_end(error, CLOCK_RISE_NS + window):
+                raise
+            # ngspice can fail at a stop that is not a whole print step, after every step
+            # before it; the same read again to the next whole step, cut at the stop.
+            waves = column_deck(runner, vdd, window, whole_step_tail(CLOCK_RISE_NS + window))
         if switched(waves, vdd):
             return waves
         window *= 2

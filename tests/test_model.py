@@ -2,6 +2,7 @@
 # test_model.py  column model on known answers
 #-------------------------------------------------------------------------------
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -532,3 +533,77 @@ def test_vmin_without_mismatch_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         bench.main(["vmin", "--lengths", "8", "--supplies", "1.2"])
     assert stop.value.code not in (0, None)
+
+
+END_MESSAGE = ('deck.sp failed: doAnalyses: TRAN:  Timestep too small; time = 6.2455e-08, '
+               'timestep = 1.25e-23: trouble with node "vb_32#branch"')
+
+
+@pytest.mark.parametrize("stop, tail", [
+    (62.455, 0.005),        # half a step before 62.46
+    (62.46, 0.01),          # already whole: one step more
+    (30.2274, 0.0026),
+])
+def test_tail_reaches_the_next_whole_step(stop, tail):
+    assert spice.whole_step_tail(stop) == pytest.approx(tail, abs=1e-9)
+
+
+def test_tail_follows_the_step():
+    assert spice.whole_step_tail(62.455, step_ps=20) == pytest.approx(0.005, abs=1e-9)
+    assert spice.whole_step_tail(62.47, step_ps=20) == pytest.approx(0.01, abs=1e-9)
+    assert spice.whole_step_tail(62.46, step_ps=20) == pytest.approx(0.02, abs=1e-9)
+
+
+@pytest.mark.parametrize("message, stop, expected", [
+    (END_MESSAGE, 62.455, True),
+    (END_MESSAGE, 31.2275, False),                      # stopped halfway: a real failure
+    (END_MESSAGE, 124.91, False),                       # stop twice as long
+    ("deck.sp failed: Error: no such vector v(b)", 62.455, False),
+    ("deck.sp failed: doAnalyses: TRAN:  Timestep too small", 62.455, False),
+])
+def test_stop_at_the_end_is_told_apart(message, stop, expected):
+    assert spice.stopped_at_end(spice.SimulationError(message), stop) is expected
+
+
+class FakeColumnRunner:
+    """Writes a column table whose LBLs fall and KEN rises, up to the stop of each deck."""
+    def __init__(self, folder, failure_ns=None):
+        self.folder, self.failure_ns, self.stops = Path(folder), failure_ns, []
+        self.root = Path(folder)
+
+    def preamble(self, title):
+        return [title]
+
+    def run(self, name, text, outputs):
+        stop = float(re.search(r"^\.tran 10p ([0-9.]+)n", text, re.M).group(1))
+        self.stops.append(stop)
+        if self.failure_ns is not None and len(self.stops) == 1:
+            raise spice.SimulationError(
+                f"{name}.sp failed: doAnalyses: TRAN:  Timestep too small; time = {self.failure_ns * 1e-9:g}, "
+                "timestep = 1.25e-23")
+        names = "time vdd clk pchb ken rwl0 " + " ".join(f"lbl_{n}" for n in spice.LENGTHS)
+        rows = [names]
+        for t in np.linspace(0, stop, 11):
+            late = t > stop / 2
+            rows.append(" ".join(f"{v:g}" for v in
+                                 [t * 1e-9, VDD, VDD, VDD, VDD * late, VDD] + [VDD * (not late)] * 4))
+        path = self.folder / outputs[0]
+        path.write_text("\n".join(rows) + "\n")
+        return [path]
+
+
+def test_read_stopped_at_its_end_runs_longer_and_is_cut(tmp_path):
+    window = spice.window_ns(VDD)
+    stop = spice.CLOCK_RISE_NS + window
+    runner = FakeColumnRunner(tmp_path, failure_ns=stop)
+    waves = spice.column_read(runner, VDD)
+    assert runner.stops == [pytest.approx(stop, abs=1e-3), pytest.approx(stop + 0.01, abs=1e-3)]
+    assert waves["time"][-1] <= stop + 1e-6
+    assert waves["time"][-1] > stop - window / 4
+
+
+def test_read_stopped_before_its_end_fails(tmp_path):
+    runner = FakeColumnRunner(tmp_path, failure_ns=spice.CLOCK_RISE_NS + spice.window_ns(VDD) / 2)
+    with pytest.raises(spice.SimulationError, match="too small"):
+        spice.column_read(runner, VDD)
+    assert len(runner.stops) == 1

@@ -192,7 +192,7 @@ targets of their own:
 | `make lengths`, `make write-margin`, `make devices` | design benches of the keeper, the write path and the devices |
 | `make stim` | regenerates the stimulus files in `benches/stim` |
 | `make access-sweep` | read access at ss at three temperatures and three supplies, and `doc/access.png` |
-| `make model` | the column model's agreement at every corner, its leakage floor and its Vmin study; the study's ss run stops at 0.70 V, so the target ends with an error (doc/design_notes.rst, section 10) |
+| `make model` | the column model's agreement at every corner, its leakage floor and its Vmin study |
 | `make bist`, `make bist-flow` | the self-test controller's Icarus bench and its OpenROAD flow |
 | `make selftest` | the controller drives the transistor macro through d_cosim at typical and runs the self-test |
 | `make datasheet` | writes `doc/datasheet.md` from the last `make test` |
