@@ -290,49 +290,65 @@ released write bitlines low (section 6.6).
 
 The table below lists every simulation that ``.ci/run`` makes, with the wall
 time of each run in the clean-clone ``.ci/run`` of 2026-12-24 (commit
-3f5d030) pinned to two cores, as on a two-core machine, so that signoff ran
-two simulations at once. Another CI shared the machine for its first hour,
-which slowed the runs of that hour by about a third. Each run is one ngspice
-thread, and the flow of the controller uses two. A run's time is taken from
-its folder, from the first file written to the last. The last column gives
-the same figure for the eight-core CI of commit 745a49c.
+56267dd, every block drawn) pinned to two cores, as on a two-core machine,
+with an empty HOME, so that signoff ran two simulations at once. The
+machine ran nothing else on those two cores; one other simulation at a time
+ran on other cores for about an hour of it. Each run is one ngspice thread,
+and the flow of the controller uses two. A run's time is taken from its
+folder, from the first file written to the last, so the run-minutes add up
+to a little more than the CPU time. The last column gives the same figure
+for the two-core CI of commit 3f5d030, before the periphery was drawn.
 
 ================ ============================= ====== ============= =========== ===========
-Bench            Runs                          Runs   Minutes a run Run-minutes 745a49c
+Bench            Runs                          Runs   Minutes a run Run-minutes 3f5d030
 ================ ============================= ====== ============= =========== ===========
-column_pattern   5 corners x 8 samples at      41     1.9 to 3.5    108         162
+column_pattern   5 corners x 8 samples at      41     1.9 to 2.7    94.2        108
                  0.95 V, tt at 0.8 V
-macro_pattern    5 corners                     5      12.8 to 16.6  75          95
-model_vmin       5 corners x 2 samples         10     0.7 to 1.7    11          12
-column_read      5 corners (column.toml)       5      1.8 to 2.0    10          13
-read_access      ss at -20 C and 85 C          2      4.0 to 4.4    8           8
-lbl_coupling     5 corners (column.toml)       5      1.0 to 1.1    5           7
-address          tt                            1      3.0           3           4
-bist_flow        once                          1      2.7           3           2
-lengths          5 corners                     5      0.4 to 0.6    3           3
-energy           tt                            1      2.2           2           3
-standby          ff                            1      2.2           2           3
-model            5 corners                     5      0.3 to 0.5    2           2
-bist_sim         once                          1      under 0.1     0           0
-faults           keeper (lengths), decoder     17     529 s wall    about 17    8
-                 (address), model_vmin,               on 2 cores
-                 logic (bist_sim), layout LVS
+macro_pattern    5 corners                     5      10.8 to 12.1  56.4        75
+macro_read       5 corners (macro.toml)        5      2.1 to 2.4    11.0        not built
+model_vmin       5 corners x 2 samples         10     0.8 to 1.6    10.9        11
+column_read      5 corners (column.toml)       5      1.9 to 2.1    10.3        10
+read_access      ss at -20 C and 85 C          2      2.8 to 3.1    5.8         8
+lbl_coupling     5 corners (column.toml)       5      1.0 to 1.1    5.1         5
+address          tt                            1      2.8           2.8         3
+bist_flow        once                          1      2.5           2.5         3
+standby          ff                            1      2.3           2.3         2
+energy           tt                            1      2.2           2.2         2
+model            5 corners                     5      0.3 to 0.5    1.9         2
+lengths          5 corners                     5      0.3 to 0.4    1.7         3
+bist_sim         once                          1      under 0.1     0.0         0
+faults           keeper (lengths),             16     458 s wall    17.7        about 17
+                 read_gate_on_qb (model_vmin),        on 2 cores
+                 logic (bist_sim); the two
+                 layout faults run LVS only
 ================ ============================= ====== ============= =========== ===========
 
-That CI was green, with SIGNOFF PASS for both configurations, in 126
-minutes of wall time and 243 CPU minutes (``time`` of the whole run, all
-processes). It does not fit the budget of 200 CPU minutes, nor CI's 120
-minutes on two cores. The eight-core CI of the same commit, pinned to six
-cores beside it, took 62.6 minutes and 281 CPU minutes; the unchanged
-benches ran about 45% slower there than in the CI of commit 745a49c, so the
-CPU time of a run depends on the load of the machine as much as on the
-solver. The cuts since commit 745a49c are trapezoidal integration in both
-pattern benches, pins driven through 1 kohm without kit buffers and launched
-1 ns after the falling edge (section 5.2).
+That CI was green, with SIGNOFF PASS for ``signoff/column.toml`` and
+``signoff/macro.toml`` and SIGNOFF OPEN for ``signoff/baulk.toml`` (only
+energy_margin, which is in ``signoff/pending``), every planted fault caught,
+in 115.7 minutes of wall time and 219.5 CPU minutes (``time`` of the whole
+run, all processes: 218.4 user, 1.1 system). It fits CI's 120 minutes on two
+cores, with 4.3 minutes to spare, and does not fit the budget of 200 CPU
+minutes, which it exceeds by 19.5 minutes (10%); this stays in
+``signoff/pending``. Its figures are those of the six-core clean-clone CI of
+commit a2142ff (same circuits), which took 45.4 minutes and 236 CPU minutes;
+the pattern benches ran faster a run on two cores than beside other work on
+six. DRC, LVS and extraction of the drawn blocks and the macro take under
+two minutes of the whole.
+
+The CI of commit 3f5d030 (two cores, before the periphery was drawn) took
+126 minutes and 243 CPU minutes; another CI shared the machine for its first
+hour. The eight-core CI of the same commit, pinned to six cores beside it,
+took 62.6 minutes and 281 CPU minutes, so the CPU time of a run depends on
+the load of the machine as much as on the solver. The cuts since commit
+745a49c are trapezoidal integration in the column pattern, pins driven
+through 1 kohm without kit buffers and launched 1 ns after the falling edge
+(section 5.2); the macro pattern went back to gear integration once its
+timing block was drawn (section 6.15).
 
 The macro pattern at ``trtol=10`` (commit f124d6d) took 9.5 to 10.4 minutes
 a run in a two-core CI that was stopped after its column pattern (commit
-219d3dd, section 5.2), against 12.8 to 16.6 above. The clean-clone CI of
+219d3dd, section 5.2), against 12.8 to 16.6 in the CI of commit 3f5d030. The clean-clone CI of
 commit f124d6d on eight cores was green, with SIGNOFF PASS for both
 configurations and 0 macro-pattern errors at every corner, in 35.8 minutes
 and 245 CPU minutes (macro pattern 11.8 to 12.4 minutes a run, column
@@ -345,7 +361,8 @@ printed delay within 5% (section 5.2), a column-pattern run took 2.3 to 3.1
 minutes and a macro-pattern run 11.8 to 12.4 in the eight-core CI of commit
 f124d6d, so the two took 168 run-minutes (107.7 and 60.3), and the other 47
 runs, the faults' 17 reruns and the column configuration the rest of its 245
-CPU minutes. The time of both is device
+CPU minutes. In the two-core CI of commit 56267dd above the two took 150.6
+of its 219.5 CPU minutes (94.2 and 56.4). The time of both is device
 evaluation, 92% of the column pattern's, on 915 PSP devices in the column
 pattern (406 in the two decoders, 212 in the replica, both product blocks
 that the plan puts in the bench) and about 3,500 in the macro. Attempts on

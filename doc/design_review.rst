@@ -214,8 +214,10 @@ it. A test marked pending is not built yet and is listed in
      - macro_function runs five cycles, the layout fault stays on the
        column, and the CI time is measured on a clean clone pinned to two
        cores.
-     - The CPU table of the clean-clone CI in the design notes, section
-       5.1. The budget is not met and is listed in ``signoff/pending``.
+     - The CPU table of the clean-clone CI of commit 56267dd pinned to two
+       cores, in the design notes, section 5.1: 115.7 minutes, inside the
+       120, and 219.5 CPU minutes, over the 200, which stays listed in
+       ``signoff/pending``.
    * - A1
      - A decoder that ignores an address bit passes a pattern that writes
        word k and reads word k-1, because words k and k+8 hold equal data.
