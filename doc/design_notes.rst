@@ -333,7 +333,9 @@ minutes, which it exceeds by 19.5 minutes (10%); this stays in
 ``signoff/pending``. Its figures are those of the six-core clean-clone CI of
 commit a2142ff (same circuits), which took 45.4 minutes and 236 CPU minutes;
 the pattern benches ran faster a run on two cores than beside other work on
-six. DRC, LVS and extraction of the drawn blocks and the macro take under
+six. The eight-core clean-clone CI of commit 64f1494 (the same circuits and
+benches, with the design studies outside CI moved to the drawn blocks) was
+green with the same figures, in 33.3 minutes and 220.4 CPU minutes. DRC, LVS and extraction of the drawn blocks and the macro take under
 two minutes of the whole.
 
 The CI of commit 3f5d030 (two cores, before the periphery was drawn) took
