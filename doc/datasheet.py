@@ -424,8 +424,8 @@ def document(macro, column, drawn, run_name, lef):
             "VDD in the slowest read of bit 15 (read_access, extracted blocks, ss, 1.08 V).",
             access_stages(macro),
             "The plot below gives read access against temperature at three supplies. It comes "
-            "from `make access-sweep` of 2026-12-24 on the drawn blocks (read_access at ss, commit "
-            "a2142ff), not "
+            "from `make access-sweep` of 2026-12-24 on the drawn blocks (read_access at ss, circuits "
+            "of commit a2142ff), not "
             "from the sign-off run.\n\n"
             "![Read access against temperature and supply](access.png)")
 
@@ -456,7 +456,7 @@ def document(macro, column, drawn, run_name, lef):
             vmin_lengths(macro),
             "![Model Vmin against LBL length](vmin.png)",
             "The plot below shows the LBL waveforms of one column at 8 to 64 cells with one keeper "
-            "sizing (`make lengths plot` of 2026-12-24, lengths, ss, commit a2142ff, extracted timing, "
+            "sizing (`make lengths plot` of 2026-12-24, lengths, ss, circuits of commit a2142ff, extracted timing, "
             "replica and decoder, schematic cells and keepers with the extracted wire per cell).\n\n"
             "![LBL waveforms at 8 to 64 cells](lengths.png)")
 

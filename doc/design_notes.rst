@@ -291,9 +291,10 @@ released write bitlines low (section 6.6).
 The table below lists every simulation that ``.ci/run`` makes, with the wall
 time of each run in the clean-clone ``.ci/run`` of 2026-12-24 (commit
 56267dd, every block drawn) pinned to two cores, as on a two-core machine,
-with an empty HOME, so that signoff ran two simulations at once. The
-machine ran nothing else on those two cores; one other simulation at a time
-ran on other cores for about an hour of it. Each run is one ngspice thread,
+with an empty HOME, so that signoff ran two simulations at once. Nothing
+else ran on those two cores. On the other cores, other simulations ran
+beside it: up to four at once for its first 40 minutes, and one at a time
+for about 40 minutes later on. Each run is one ngspice thread,
 and the flow of the controller uses two. A run's time is taken from its
 folder, from the first file written to the last, so the run-minutes add up
 to a little more than the CPU time. The last column gives the same figure
@@ -335,8 +336,10 @@ commit a2142ff (same circuits), which took 45.4 minutes and 236 CPU minutes;
 the pattern benches ran faster a run on two cores than beside other work on
 six. The eight-core clean-clone CI of commit 64f1494 (the same circuits and
 benches, with the design studies outside CI moved to the drawn blocks) was
-green with the same figures, in 33.3 minutes and 220.4 CPU minutes. DRC, LVS and extraction of the drawn blocks and the macro take under
-two minutes of the whole.
+green with the same figures, in 33.3 minutes and 220.4 CPU minutes. In the
+two-core run, the DRC, LVS, extraction and LEF checks of
+``signoff/column.toml`` and ``signoff/macro.toml`` took 97 seconds of the
+whole.
 
 The CI of commit 3f5d030 (two cores, before the periphery was drawn) took
 126 minutes and 243 CPU minutes; another CI shared the machine for its first

@@ -159,7 +159,7 @@ before KEN rises. The 64-cell LBLs are still falling then, and the keeper
 charge stays at most 0.082%, so the keeper gate holds MK off while a read
 pulls the LBL down. The held 64-cell LBL stays at VDD. It is written by
 `make lengths plot` (doc/plot_lengths.py) from the lengths run at ss on
-commit a2142ff, with the extracted timing, replica and decoder.
+the circuits of commit a2142ff, with the extracted timing, replica and decoder.
 
 ![LBL waveforms at 8 to 64 cells, corner ss](doc/lengths.png)
 

@@ -84,7 +84,7 @@ Each stage time below is measured from CLK rising to the named signal crossing h
 | ss, -20 C | 0.29 | 0.61 | 1.24 | 1.53 | 1.82 | 2.46 | 3.15 |
 | ss, 85 C | 0.29 | 0.61 | 1.22 | 1.50 | 1.79 | 2.41 | 3.08 |
 
-The plot below gives read access against temperature at three supplies. It comes from `make access-sweep` of 2026-12-24 on the drawn blocks (read_access at ss, commit a2142ff), not from the sign-off run.
+The plot below gives read access against temperature at three supplies. It comes from `make access-sweep` of 2026-12-24 on the drawn blocks (read_access at ss, circuits of commit a2142ff), not from the sign-off run.
 
 ![Read access against temperature and supply](access.png)
 
@@ -145,7 +145,7 @@ Vmin is the lowest supply at which the weakest of 10,000 cells drawn with a fixe
 
 ![Model Vmin against LBL length](vmin.png)
 
-The plot below shows the LBL waveforms of one column at 8 to 64 cells with one keeper sizing (`make lengths plot` of 2026-12-24, lengths, ss, commit a2142ff, extracted timing, replica and decoder, schematic cells and keepers with the extracted wire per cell).
+The plot below shows the LBL waveforms of one column at 8 to 64 cells with one keeper sizing (`make lengths plot` of 2026-12-24, lengths, ss, circuits of commit a2142ff, extracted timing, replica and decoder, schematic cells and keepers with the extracted wire per cell).
 
 ![LBL waveforms at 8 to 64 cells](lengths.png)
 
