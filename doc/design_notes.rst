@@ -290,56 +290,62 @@ released write bitlines low (section 6.6).
 
 The table below lists every simulation that ``.ci/run`` makes, with the wall
 time of each run in the clean-clone ``.ci/run`` of 2026-12-24 (commit
-56267dd, every block drawn) pinned to two cores, as on a two-core machine,
+92e833a, every block drawn) pinned to two cores, as on a two-core machine,
 with an empty HOME, so that signoff ran two simulations at once. Nothing
-else ran on those two cores. On the other cores, other simulations ran
-beside it: up to four at once for its first 40 minutes, and one at a time
-for about 40 minutes later on. Each run is one ngspice thread,
-and the flow of the controller uses two. A run's time is taken from its
-folder, from the first file written to the last, so the run-minutes add up
-to a little more than the CPU time. The last column gives the same figure
-for the two-core CI of commit 3f5d030, before the periphery was drawn.
+else ran on the machine. Each run is one ngspice thread, and the
+flow of the controller uses two. A run's time is taken from its folder, from
+the first file written to the last, so the run-minutes add up to a little
+more than the CPU time. The last two columns give the same figure for the
+two-core CI of commit 56267dd, which other simulations on the other cores
+shared the machine with, and for the two-core
+CI of commit 3f5d030, before the periphery was drawn.
 
-================ ============================= ====== ============= =========== ===========
-Bench            Runs                          Runs   Minutes a run Run-minutes 3f5d030
-================ ============================= ====== ============= =========== ===========
-column_pattern   5 corners x 8 samples at      41     1.9 to 2.7    94.2        108
+================ ============================= ====== ============= =========== ======= =========
+Bench            Runs                          Runs   Minutes a run Run-minutes 56267dd 3f5d030
+================ ============================= ====== ============= =========== ======= =========
+column_pattern   5 corners x 8 samples at      41     1.6 to 2.5    83.5        94.2    108
                  0.95 V, tt at 0.8 V
-macro_pattern    5 corners                     5      10.8 to 12.1  56.4        75
-macro_read       5 corners (macro.toml)        5      2.1 to 2.4    11.0        not built
-model_vmin       5 corners x 2 samples         10     0.8 to 1.6    10.9        11
-column_read      5 corners (column.toml)       5      1.9 to 2.1    10.3        10
-read_access      ss at -20 C and 85 C          2      2.8 to 3.1    5.8         8
-lbl_coupling     5 corners (column.toml)       5      1.0 to 1.1    5.1         5
-address          tt                            1      2.8           2.8         3
-bist_flow        once                          1      2.5           2.5         3
-standby          ff                            1      2.3           2.3         2
-energy           tt                            1      2.2           2.2         2
-model            5 corners                     5      0.3 to 0.5    1.9         2
-lengths          5 corners                     5      0.3 to 0.4    1.7         3
-bist_sim         once                          1      under 0.1     0.0         0
-faults           keeper (lengths),             16     458 s wall    17.7        about 17
+macro_pattern    5 corners                     5      10.0 to 12.0  53.1        56.4    75
+macro_read       5 corners (macro.toml)        5      1.8 to 2.2    10.1        11.0    not built
+model_vmin       5 corners x 2 samples         10     0.8 to 1.5    10.8        10.9    11
+column_read      5 corners (column.toml)       5      1.7 to 1.9    8.8         10.3    10
+read_access      ss at -20 C and 85 C          2      2.2 to 2.5    4.7         5.8     8
+lbl_coupling     5 corners (column.toml)       5      0.9 to 1.0    4.6         5.1     5
+address          tt                            1      2.8           2.8         2.8     3
+bist_flow        once                          1      2.4           2.4         2.5     3
+standby          ff                            1      2.1           2.1         2.3     2
+energy           tt                            1      2.1           2.1         2.2     2
+model            5 corners                     5      0.3 to 0.5    1.8         1.9     2
+lengths          5 corners                     5      0.3 to 0.4    1.6         1.7     3
+bist_sim         once                          1      under 0.1     0.0         0.0     0
+faults           keeper (lengths),             16     414 s wall    15.7        17.7    about 17
                  read_gate_on_qb (model_vmin),        on 2 cores
                  logic (bist_sim); the two
                  layout faults run LVS only
-================ ============================= ====== ============= =========== ===========
+================ ============================= ====== ============= =========== ======= =========
 
 That CI was green, with SIGNOFF PASS for ``signoff/column.toml`` and
 ``signoff/macro.toml`` and SIGNOFF OPEN for ``signoff/baulk.toml`` (only
 energy_margin, which is in ``signoff/pending``), every planted fault caught,
-in 115.7 minutes of wall time and 219.5 CPU minutes (``time`` of the whole
-run, all processes: 218.4 user, 1.1 system). It fits CI's 120 minutes on two
-cores, with 4.3 minutes to spare, and does not fit the budget of 200 CPU
-minutes, which it exceeds by 19.5 minutes (10%); this stays in
-``signoff/pending``. Its figures are those of the six-core clean-clone CI of
-commit a2142ff (same circuits), which took 45.4 minutes and 236 CPU minutes;
-the pattern benches ran faster a run on two cores than beside other work on
-six. The eight-core clean-clone CI of commit 64f1494 (the same circuits and
-benches, with the design studies outside CI moved to the drawn blocks) was
-green with the same figures, in 33.3 minutes and 220.4 CPU minutes. In the
-two-core run, the DRC, LVS, extraction and LEF checks of
-``signoff/column.toml`` and ``signoff/macro.toml`` took 97 seconds of the
-whole.
+in 104.8 minutes of wall time and 199.5 CPU minutes (``time`` of the whole
+run, all processes: 198.4 user, 1.0 system). Its datasheet figures are those
+of the CI of commit 56267dd. It fits CI's 120 minutes on two cores with 15.2
+minutes to spare, and the budget of 200 CPU minutes by 0.5 minutes. The CI
+of commit 56267dd, with the same circuits and benches (since then only the
+model's rerun of a column read that stops at an off-grid stop time was
+added, section 10), on the same two cores but with up to four other
+simulations on the other cores for its first 40 minutes and one for about 40
+minutes later on, took 115.7 minutes and 219.5 CPU minutes (218.4 user, 1.1
+system), 10% over the budget. Every bench but the address run took longer in
+it, so the CPU time of a CI depends on the load of the machine by far more
+than the 0.5 minutes of margin, and ci_budget stays in ``signoff/pending``
+with both figures. The six-core clean-clone CI of commit a2142ff (same
+circuits) took 45.4 minutes and 236 CPU minutes, the eight-core one of
+commit 64f1494 33.3 minutes and 220.4 CPU minutes, and the six-core one of
+commit 92e833a 42.8 minutes and 225.4 CPU minutes, all green with the same
+figures. In the quiet two-core run, the DRC, LVS, extraction and LEF checks
+of ``signoff/column.toml`` and ``signoff/macro.toml`` took 90 seconds of the
+whole, and the unit tests 35 seconds.
 
 The CI of commit 3f5d030 (two cores, before the periphery was drawn) took
 126 minutes and 243 CPU minutes; another CI shared the machine for its first
@@ -366,8 +372,8 @@ printed delay within 5% (section 5.2), a column-pattern run took 2.3 to 3.1
 minutes and a macro-pattern run 11.8 to 12.4 in the eight-core CI of commit
 f124d6d, so the two took 168 run-minutes (107.7 and 60.3), and the other 47
 runs, the faults' 17 reruns and the column configuration the rest of its 245
-CPU minutes. In the two-core CI of commit 56267dd above the two took 150.6
-of its 219.5 CPU minutes (94.2 and 56.4). The time of both is device
+CPU minutes. In the two-core CI of commit 92e833a above the two took 136.6
+of its 199.5 CPU minutes (83.5 and 53.1). The time of both is device
 evaluation, 92% of the column pattern's, on 915 PSP devices in the column
 pattern (406 in the two decoders, 212 in the replica, both product blocks
 that the plan puts in the bench) and about 3,500 in the macro. Attempts on

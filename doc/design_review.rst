@@ -214,9 +214,11 @@ it. A test marked pending is not built yet and is listed in
      - macro_function runs five cycles, the layout fault stays on the
        column, and the CI time is measured on a clean clone pinned to two
        cores.
-     - The CPU table of the clean-clone CI of commit 56267dd pinned to two
-       cores, in the design notes, section 5.1: 115.7 minutes, inside the
-       120, and 219.5 CPU minutes, over the 200, which stays listed in
+     - The CPU table of the clean-clone CI of commit 92e833a pinned to two
+       cores on an otherwise idle machine, in the design notes, section
+       5.1: 104.8 minutes, inside the 120, and 199.5 CPU minutes, 0.5
+       inside the 200. The same run of commit 56267dd beside other
+       simulations took 219.5 CPU minutes, so the budget stays listed in
        ``signoff/pending``.
    * - A1
      - A decoder that ignores an address bit passes a pattern that writes

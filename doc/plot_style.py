@@ -1,6 +1,8 @@
 #-------------------------------------------------------------------------------
 # plot_style.py  common frame of the documentation plots
 #-------------------------------------------------------------------------------
+import textwrap
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -11,7 +13,8 @@ def new_figure():
 
 
 def finish(figure, axis, title, out, **legend):
-    axis.set_title(title, fontsize=9)
+    # a run name can make the title wider than the frame
+    axis.set_title(textwrap.fill(title, 80), fontsize=9)
     axis.legend(fontsize=7, **legend)
     axis.grid(alpha=0.3)
     figure.tight_layout()

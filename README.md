@@ -95,8 +95,9 @@ bit.
 ## 3 Results
 
 The figures below come from the clean-clone `.ci/run` of 2026-12-24 (commit
-56267dd) pinned to two cores, with an empty HOME; the six-core clean-clone
-run of commit a2142ff, with the same circuits, gave the same figures. Its `signoff run` ended in SIGNOFF PASS for
+92e833a) pinned to two cores, with an empty HOME. The earlier clean-clone
+runs of commits a2142ff and 56267dd, with the same circuits, gave the same
+figures. In the run of 92e833a, `signoff run` ended in SIGNOFF PASS for
 `signoff/column.toml` and `signoff/macro.toml`, and in SIGNOFF OPEN for
 `signoff/baulk.toml`, where the only item that failed is the project's
 energy aim, listed in `signoff/pending`. Every bench simulates the
@@ -172,13 +173,15 @@ Two commands do all the work on a fresh clone, from the project root:
 | `make typ` | simulates the whole macro at typical: it writes a checkerboard and its inverse, reads them back and prints the error count |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make typ` runs the macro pattern at tt, which took 10.8 to 12.1 minutes a
-corner in the two-core CI of commit 56267dd, inside the 15-minute aim.
+`make typ` runs the macro pattern at tt, which took 10.0 to 12.0 minutes a
+corner in the two-core CI of commit 92e833a, inside the 15-minute aim.
 `make test` draws every block first (`make layout`). That whole `.ci/run`,
-pinned to two cores, took 115.7 minutes and 219.5 CPU minutes: inside the
-120 minutes that CI allows on a two-core machine, and over the 200 CPU
-minutes of the budget (doc/design_notes.rst, section 5.1). This is listed
-in `signoff/pending`. Longer runs are make
+pinned to two cores on an otherwise idle machine, took 104.8 minutes and
+199.5 CPU minutes, inside the 120 minutes that CI allows on a two-core
+machine and 0.5 minutes inside the budget of 200 CPU minutes. The same run
+of commit 56267dd, beside other simulations on the other cores, took 219.5
+CPU minutes, so the budget is not shown to hold and stays listed in
+`signoff/pending` (doc/design_notes.rst, section 5.1). Longer runs are make
 targets of their own:
 
 | Command | What it does |
