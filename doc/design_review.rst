@@ -217,9 +217,9 @@ it. A test marked pending is not built yet and is listed in
      - The CPU table of the clean-clone CI of commit 92e833a pinned to two
        cores on an otherwise idle machine, in the design notes, section
        5.1: 104.8 minutes, inside the 120, and 199.5 CPU minutes, 0.5
-       inside the 200. The same run of commit 56267dd beside other
-       simulations took 219.5 CPU minutes, so the budget stays listed in
-       ``signoff/pending``.
+       inside the 200. The same run of commit bf61fea took 213.3 CPU
+       minutes and that of commit 56267dd beside other simulations 219.5,
+       so the budget stays listed in ``signoff/pending``.
    * - A1
      - A decoder that ignores an address bit passes a pattern that writes
        word k and reads word k-1, because words k and k+8 hold equal data.

@@ -177,11 +177,12 @@ Two commands do all the work on a fresh clone, from the project root:
 corner in the two-core CI of commit 92e833a, inside the 15-minute aim.
 `make test` draws every block first (`make layout`). That whole `.ci/run`,
 pinned to two cores on an otherwise idle machine, took 104.8 minutes and
-199.5 CPU minutes, inside the 120 minutes that CI allows on a two-core
-machine and 0.5 minutes inside the budget of 200 CPU minutes. The same run
-of commit 56267dd, beside other simulations on the other cores, took 219.5
-CPU minutes, so the budget is not shown to hold and stays listed in
-`signoff/pending` (doc/design_notes.rst, section 5.1). Longer runs are make
+199.5 CPU minutes for commit 92e833a and 112.4 minutes and 213.3 CPU minutes
+for commit bf61fea, with the same circuits. Both are inside the 120 minutes
+that CI allows on a two-core machine, but the budget of 200 CPU minutes is
+met in only one of them (and not in the run of commit 56267dd beside other
+simulations, 219.5 CPU minutes), so it stays listed in `signoff/pending`
+(doc/design_notes.rst, section 5.1). Longer runs are make
 targets of their own:
 
 | Command | What it does |
