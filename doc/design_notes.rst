@@ -292,13 +292,13 @@ The table below lists every simulation that ``.ci/run`` makes, with the wall
 time of each run in the clean-clone ``.ci/run`` of 2026-12-24 (commit
 92e833a, every block drawn) pinned to two cores, as on a two-core machine,
 with an empty HOME, so that signoff ran two simulations at once. Nothing
-else ran on the machine. Each run is one ngspice thread, and the
-flow of the controller uses two. A run's time is taken from its folder, from
-the first file written to the last, so the run-minutes add up to a little
-more than the CPU time. The last two columns give the same figure for the
-two-core CI of commit 56267dd, which other simulations on the other cores
-shared the machine with, and for the two-core
-CI of commit 3f5d030, before the periphery was drawn.
+else ran on the machine. Each run is one ngspice thread, and the flow of the
+controller uses two. A run's time is taken from its folder, from the first
+file written to the last, so the run-minutes add up to a little more than
+the CPU time. The last two columns give the same figure for the two-core CI
+of commit 56267dd, which other simulations on the other cores shared the
+machine with, and for the two-core CI of commit 3f5d030, before the
+periphery was drawn.
 
 ================ ============================= ====== ============= =========== ======= =========
 Bench            Runs                          Runs   Minutes a run Run-minutes 56267dd 3f5d030
@@ -336,24 +336,24 @@ model's rerun of a column read that stops at an off-grid stop time was
 added, section 10), on the same two cores but with up to four other
 simulations on the other cores for its first 40 minutes and one for about 40
 minutes later on, took 115.7 minutes and 219.5 CPU minutes (218.4 user, 1.1
-system), 10% over the budget. Every bench but the address run took longer in
-it, so the CPU time of a CI depends on the load of the machine by far more
-than the 0.5 minutes of margin. The clean-clone CI of the next commit,
-bf61fea, which changed only documents, the pending list and the wrapping of
-plot titles, was then run the same way, pinned to the same two cores of the
-otherwise idle machine. It was green with the same datasheet figures, in
-112.4 minutes and 213.3 CPU minutes (212.2 user, 1.1 system), with the
-column pattern at 92.7 run-minutes (1.9 to 2.8 minutes a run) and the macro
-pattern at 54.1. Two runs of the same circuits under the same conditions
-thus differed by 14 CPU minutes, and ci_budget stays in ``signoff/pending``
-with the three two-core figures. The six-core clean-clone CI of commit
-a2142ff (same circuits) took 45.4 minutes and 236 CPU minutes, the
-eight-core one of commit 64f1494 33.3 minutes and 220.4 CPU minutes, and the
-six-core one of commit 92e833a 42.8 minutes and 225.4 CPU minutes, all green
-with the same figures. In the two-core run of commit 92e833a, the DRC, LVS,
-extraction and LEF checks of ``signoff/column.toml`` and
-``signoff/macro.toml`` took 90 seconds of the whole, and the unit tests 35
-seconds.
+system), 10% over the budget. Every bench but the address and bist_sim runs
+took longer in it. The clean-clone CI of the next commit, bf61fea, which
+changed only documents, the pending list and the wrapping of plot titles,
+was then run the same way, pinned to the same two cores of the otherwise
+idle machine. It was green with the same datasheet figures, in 112.4 minutes
+and 213.3 CPU minutes (212.2 user, 1.1 system), with the column pattern at
+92.7 run-minutes (1.9 to 2.8 minutes a run) and the macro pattern at 54.1.
+Two runs of the same circuits under the same conditions thus differed by 14
+CPU minutes, so the CPU time of a CI varies from run to run, and not with
+the load of the machine alone, by far more than the 0.5 minutes of margin,
+and ci_budget stays in ``signoff/pending`` with the three two-core figures.
+The six-core clean-clone CI of commit a2142ff (same circuits) took 45.4
+minutes and 236 CPU minutes, the eight-core one of commit 64f1494 33.3
+minutes and 220.4 CPU minutes, and the six-core one of commit 92e833a 42.8
+minutes and 225.4 CPU minutes, all green with the same figures. In the
+two-core run of commit 92e833a, the DRC, LVS, extraction and LEF checks of
+``signoff/column.toml`` and ``signoff/macro.toml`` took 90 seconds of the
+whole, and the unit tests 35 seconds.
 
 The CI of commit 3f5d030 (two cores, before the periphery was drawn) took
 126 minutes and 243 CPU minutes; another CI shared the machine for its first
