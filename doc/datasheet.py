@@ -318,7 +318,8 @@ PINS = markdown_table(["Pin", "Direction", "Timing"], [
     ["CLK", "in", "25 MHz, 50% duty. Low precharges, high evaluates. Stopped low in standby"],
     ["RE, RA[3:0]", "in", "stable from 1 ns before CLK rises until 1 ns after it falls"],
     ["WE, WA[3:0], DIN[15:0]", "in", "as RA. A read of the word written in the same cycle is undefined"],
-    ["DOUT[15:0]", "out", "valid 4.0 ns after CLK rises at ss and 1.08 V, held through the next precharge"],
+    ["DOUT[15:0]", "out", "valid 4.0 ns after CLK rises at ss and 1.08 V, held through the next precharge. "
+     "Every figure of this datasheet holds with each DOUT loaded by one sg13g2_inv_1 input and 10 fF"],
     ["VDD, VSS", "supply", "1.08 V to 1.32 V. Writes and reads at 0.95 V and 10 MHz"],
 ])
 
@@ -431,9 +432,10 @@ def document(macro, column, drawn, run_name, lef):
 
     section("Read energy by block",
             "The energy of a read of 0xFFFF is split by block below (energy, tt, 1.2 V, 27 C, "
-            "extracted blocks). Each block group has its own supply in that bench, so the rows add "
-            "up to the macro's figure. The joining tracks are charged by the block that drives "
-            "them.", energy_blocks(macro))
+            "extracted blocks), with each DOUT loaded by one sg13g2_inv_1 input and 10 fF. The "
+            "specification sets no DOUT load, and a heavier one takes more energy. Each block "
+            "group has its own supply in that bench, so the rows add up to the macro's figure. "
+            "The joining tracks are charged by the block that drives them.", energy_blocks(macro))
 
     section("Standby current by block",
             "Standby current is taken with the clock stopped low and every bitline precharged, "

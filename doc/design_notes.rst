@@ -1226,9 +1226,10 @@ The limit of 3 pJ is met. The aim of 2.7 pJ is not, after three attempts: a
 single-device DOUT driver (2.72 pJ to 2.65 pJ on the schematic blocks),
 DOUT on Metal5 at its narrowest (3.11 pJ to 3.03 pJ on the drawn blocks),
 and spread, shortened decoder and replica tracks (3.03 pJ to 2.91 pJ). The
-charge left is mostly needed by the specification's loads and the phase
-lines. The 16 DOUT loads of 10 fF and a kit inverter, with their 4.8 fF
-runs, take about 0.40 pJ. PCHB (about 150 fF over 16 columns), LAT (92 fF)
+charge left is mostly needed by the benches' DOUT loads and the phase
+lines. The specification sets no DOUT load. The benches load each of the 16
+DOUT with 10 fF and a kit inverter, and these loads, with their 4.8 fF runs,
+take about 0.40 pJ. PCHB (about 150 fF over 16 columns), LAT (92 fF)
 and KEN (73 fF) take about 0.45 pJ. The LBLs, GBLs and latch nodes of 16
 columns take about 0.9 pJ, and the rest is current through gates while
 their inputs pass mid-supply. Smaller phase drivers saved no energy: with

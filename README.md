@@ -71,7 +71,7 @@ The macro pins are given below.
 | CLK | in | 25 MHz, 50% duty. Low precharges, high evaluates. Stopped low in standby |
 | RE, RA[3:0] | in | stable from 1 ns before CLK rises until 1 ns after it falls |
 | WE, WA[3:0], DIN[15:0] | in | as RA. A read of the word written in the same cycle is undefined |
-| DOUT[15:0] | out | valid 4.0 ns after CLK rises, held through the next precharge, one transition at most per read |
+| DOUT[15:0] | out | valid 4.0 ns after CLK rises from 1.08 V to 1.32 V, held through the next precharge, one transition at most per read |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
 Every signal pin lies on the lower edge of the drawn macro, and the supplies
@@ -106,8 +106,11 @@ macro's tracks with the capacitance that the extraction of the whole macro
 gives them. The lengths and model benches take the bitcell and keeper as
 schematics with the extracted wire of a cell. signoff marks the rows of
 `signoff/baulk.toml` "met on the schematic" because the kit inverter that
-loads each DOUT has no layout. The datasheet, `doc/datasheet.md`, is written
-by `make datasheet` from the same run and gives the figures at each corner.
+loads each DOUT has no layout. The figures hold with each DOUT loaded by one
+sg13g2_inv_1 input and 10 fF, the load that every bench puts on it. The
+specification sets no DOUT load, and read_energy rises with a heavier one.
+The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the
+same run and gives the figures at each corner.
 
 The table below holds one line for each row of the three configurations,
 with the worst figure over the row's corners and samples.
