@@ -350,8 +350,11 @@ and ci_budget stays in ``signoff/pending`` with the three two-core figures.
 The six-core clean-clone CI of commit a2142ff (same circuits) took 45.4
 minutes and 236 CPU minutes, the eight-core one of commit 64f1494 33.3
 minutes and 220.4 CPU minutes, and the six-core one of commit 92e833a 42.8
-minutes and 225.4 CPU minutes, all green with the same figures. In the
-two-core run of commit 92e833a, the DRC, LVS, extraction and LEF checks of
+minutes and 225.4 CPU minutes, all green with the same figures. The
+eight-core clean-clone CI of commit 8bb7471, which changed only documents,
+took 36.3 minutes and 237.2 CPU minutes (235.9 user, 1.3 system) with
+nothing else on the machine, green with the same figures: inside the 50
+minutes, but over the 30-minute aim. In the two-core run of commit 92e833a, the DRC, LVS, extraction and LEF checks of
 ``signoff/column.toml`` and ``signoff/macro.toml`` took 90 seconds of the
 whole, and the unit tests 35 seconds.
 
